@@ -1,0 +1,30 @@
+* passives.sp    C1 and Rz of inductor_core at tt, 27 C
+* ---------------------------------------------------------------------------
+* Sizes as in sizing/inductor_core.toml. Run from the project's root:
+*   ngspice -b bench/passives.sp
+* ---------------------------------------------------------------------------
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+* C1: 31.5 um square MIM
+Vcap  top 0 dc 0 ac 1
+XC1   top 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+
+* Rz at its length, and at twice it for the sheet resistance
+Vrz   a 0 dc 1
+XRZ   a 0 0 sky130_fd_pr__res_high_po_1p41 L=2
+Vlong b 0 dc 1
+XRL   b 0 0 sky130_fd_pr__res_high_po_1p41 L=4
+
+.control
+op
+let rz = -1/i(vrz)
+let rlong = -1/i(vlong)
+let ohm_per_um = (rlong - rz)/2
+echo "rz_ohm = $&rz"
+echo "rz_ohm_per_um = $&ohm_per_um"
+ac lin 1 1meg 1meg
+let c1 = -imag(i(vcap))/(2*pi*1e6)*1e12
+echo "c1_pf = $&c1"
+.endc
+.end

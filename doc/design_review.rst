@@ -1,0 +1,135 @@
+=============
+Design review
+=============
+
+1 Findings of the plan's review
+===============================
+
+The plan was reviewed before any circuit was built, and the findings were
+fixed in the plan. The following table gives, for each finding, the failing
+case in brief, its severity, the fix and the test or run that covers it in
+this project. A step number refers to the plan's order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A low-loss block oscillates near 92 MHz with P driven by a current
+       source, and inside the ladder a pole pair near 49 MHz lies in the right
+       half plane, while every ac row still passes.
+     - high
+     - Rz of 0.5 to 1 kOhm in series with each C, pole check of D(s), kick
+       rows stability_port and stability_ladder, fault
+       series_resistor_removed.
+     - Rz is in ``inductor_core`` and LVS of ``signoff run`` holds the layout
+       to it. Pole check: not covered yet (step 3). Kick rows and fault: not
+       covered yet (step 4).
+   * - R2
+     - A level shift of 0.15 V gives gds1 near 24 uS and a phase at 1 MHz of
+       33 to 37 degrees at tt; reaching gX = 4 uS by length alone pulls the
+       self-resonance into the band.
+     - high
+     - Level shift of 0.3 to 0.5 V so that Vds1 >= 0.3 V at every corner, L1
+       near 2 um, gX budget against the low capacitor corner, gds taken at
+       each device's own Vds.
+     - L1 = 2 um in ``sizing/inductor_core.toml``. The Vds1 limit and the gX
+       budget: not covered yet (step 2, the solver).
+   * - R3
+     - A beta multiplier without start-up passes every bench that starts from
+       an operating point, yet a VDD ramp leaves it at 4.7 pA.
+     - high
+     - Locked row startup_current after a ramp with no operating point, the
+       triangle bench from a ramp, fault startup_removed.
+     - Not covered yet (step 4).
+   * - R4
+     - Halving C in the sizing input is re-solved away, and a trim that
+       calibrates L pulls a halved cell capacitor back.
+     - medium
+     - The trim calibrates the bias current against the resistor, and the
+       fault halves the MimCap area in the cell after the sizing.
+     - Not covered yet (step 4).
+   * - R5
+     - The triangle bench's 0.8 mV step is near the simulator's tolerance,
+       and a zero-width PULSE triangle becomes a sawtooth in ngspice 45.
+     - medium
+     - reltol near 1e-6 and a 1 ns step in that deck, a non-zero pulse width,
+       both slopes' di/dt held within 1 % of 40 A/s, a cross-check against
+       the ac inductance within 5 %.
+     - Not covered yet (step 4).
+   * - R6
+     - VCM's 2.7 kOhm cannot carry the 314 ohm terminations of the ladder.
+     - medium
+     - VCM is a DC reference that the neighbour buffers; benches return the
+       terminations to an ideal bench buffer.
+     - Not covered yet (step 6).
+   * - R7
+     - The plan's resistor TC was wrong, and the combined library applies no
+       TC to res_xhigh_po while libs.tech/ngspice gives about -1450 ppm/K.
+     - low
+     - Resistor values and TCs read from both libraries during
+       characterisation, a study run with the ngspice library.
+     - Not covered yet (step 2 for the tables, step 7 for the study).
+   * - R8
+     - The ladder's PSRR rests on the VCM replica's PMOS source, which gives
+       24.6 dB at the edge of the slow corner's headroom.
+     - note
+     - The replica is designed for margin at ss_cold.
+     - Not covered yet (step 6).
+   * - R9
+     - About 65 bench runs, the faults' reruns and three extractions could
+       take 50 to 60 minutes in series.
+     - note
+     - Measure the run time at the first landing and keep benches lean.
+     - Measured at this landing on the core cell alone: ``signoff run``
+       took 5 s and ``.ci/run`` on a clean clone 1 to 2 minutes, mostly the
+       Rust build. The figure will grow with the benches of step 4.
+
+2 Cases of the second review
+============================
+
+A second reading of the plan and the specification gave three more cases.
+Each was checked against the plan by calculation; none could be simulated,
+because the parts they concern are not built yet. All three hold for the
+plan. The following table gives each case with the rule now written into the
+description of the part and the row of the pending list that keeps it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - case
+     - failing case
+     - rule for the part
+     - pending row
+   * - 1
+     - The trim code is set against the current that a nominal resistor
+       would give, which a tester cannot see through the block's ports.
+       Untrimmed, L ranges from 10 x 0.7225 x 0.885 = 6.4 uH to
+       10 x 1.3225 x 1.115 = 14.7 uH, both outside 6.5 to 13.5 uH.
+     - A matched replica of the bias resistor is brought to a test port. The
+       code is specified as a function of that resistance measured at 27 C,
+       and every bench calibrates only through that port.
+     - ``brief:later:bias_trim`` and ``brief:cell:constant_gm_bias``
+   * - 2
+     - Stability needs Rz C to cancel the excess phase. With slow transistors
+       and passives low (-15 % and -11.5 %) Rz C falls to 0.75 of nominal,
+       a combination that no locked corner holds, and the crossing runs were
+       planned with the supply bench, which cannot see oscillation.
+     - At every crossing the ac bench, both kick benches and the pole check
+       run on the extracted block at -40, 27 and 125 C, again after any
+       change to the core, the bias or Rz.
+     - ``brief:study:corner_crossings``
+   * - 3
+     - The only mismatch row is the spread of L, which hardly moves when gX
+       does. At ff_hot with C = 1.78 pF, a 10 mV lower level shift takes gX
+       from 11.0 to 11.5 uS and the phase at 1 MHz from 45.5 to 44.2 degrees.
+     - In the Monte Carlo runs every sample is held to the limits of L,
+       phase, Q, both ring ratios, start-up and PSRR at the worst corner of
+       each, and a miss is listed in the pending list.
+     - ``brief:cell:active_inductor``

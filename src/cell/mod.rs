@@ -1,0 +1,36 @@
+// ---------------------------------------------------------------------------
+// cell/mod.rs    circuit cells and the views each one yields
+// ---------------------------------------------------------------------------
+
+pub mod inductor_core;
+
+pub use inductor_core::InductorCore;
+
+use crate::geom::Layout;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum PortUse {
+    Signal,
+    Power,
+    Ground,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Port {
+    pub name: &'static str,
+    pub usage: PortUse,
+}
+
+/// One struct yields every view of a cell.
+pub trait Cell {
+    fn name(&self) -> &'static str;
+
+    /// Ports in the order of the SPICE subcircuit.
+    fn ports(&self) -> Vec<Port>;
+
+    /// The `.subckt` ... `.ends` block.
+    fn spice(&self) -> String;
+
+    /// The flat layout with a prBoundary and every port pinned on metal.
+    fn layout(&self) -> Result<Layout, String>;
+}

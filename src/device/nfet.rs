@@ -1,0 +1,202 @@
+// ---------------------------------------------------------------------------
+// nfet.rs    multi-finger nfet_01v8 with a top gate strap
+// ---------------------------------------------------------------------------
+
+use crate::geom::{self, cut_array, Layout, Rect};
+use crate::pdk;
+use crate::units::Nm;
+
+/// An nfet_01v8 of total width `width`, split into `fingers` equal fingers.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Nfet {
+    pub width: Nm,
+    pub length: Nm,
+    pub fingers: u32,
+}
+
+/// Width of every source and drain column between gates.
+const SD_COLUMN: Nm = Nm(290);
+/// Gap from the top of the diffusion to the gate strap's poly.
+const STRAP_GAP: Nm = Nm(250);
+const STRAP_HEIGHT: Nm = Nm(350);
+
+/// What the cell needs to wire an Nfet: the met1 strip on each source or
+/// drain column (even columns are sources) and the met1 gate strap.
+#[derive(Clone, Debug)]
+pub struct NfetLayout {
+    pub layout: Layout,
+    pub diff: Rect,
+    pub columns: Vec<Rect>,
+    pub gate: Rect,
+}
+
+impl Nfet {
+    pub fn finger_width(&self) -> Nm {
+        self.width / self.fingers as i64
+    }
+
+    pub fn check(&self) -> Result<(), String> {
+        if self.fingers == 0 {
+            return Err("an nfet needs at least one finger".into());
+        }
+        if self.width.0 % self.fingers as i64 != 0 || !self.finger_width().on_grid() {
+            return Err(format!(
+                "W = {} um does not split into {} fingers on the 5 nm grid",
+                self.width, self.fingers
+            ));
+        }
+        if self.finger_width() < pdk::FET_WIDTH_MIN {
+            return Err(format!(
+                "finger width {} um is below the {} um minimum (diff/tap.2)",
+                self.finger_width(),
+                pdk::FET_WIDTH_MIN
+            ));
+        }
+        if self.length < pdk::POLY_WIDTH {
+            return Err(format!("L = {} um is below the {} um minimum (poly.1a)", self.length, pdk::POLY_WIDTH));
+        }
+        Ok(())
+    }
+
+    pub fn spice(&self, name: &str, drain: &str, gate: &str, source: &str, body: &str) -> String {
+        format!(
+            "X{name} {drain} {gate} {source} {body} {} L={} W={} nf={}",
+            pdk::NFET_01V8,
+            self.length,
+            self.width,
+            self.fingers
+        )
+    }
+
+    /// Draws the device with the bottom-left corner of its diffusion at the
+    /// origin. Gates run vertically and meet in a poly strap above.
+    pub fn layout(&self) -> NfetLayout {
+        let mut layout = Layout::default();
+        let fingers = self.fingers as i64;
+        let finger = self.finger_width();
+        let pitch = self.length + SD_COLUMN;
+        let diff = Rect::new(Nm(0), Nm(0), self.length * fingers + SD_COLUMN * (fingers + 1), finger);
+        layout.add(pdk::DIFF, diff);
+        layout.add(pdk::NSDM, diff.grow(pdk::IMPLANT_ENCLOSURE));
+
+        // gates and strap
+        let strap_y0 = finger + STRAP_GAP;
+        let strap_y1 = strap_y0 + STRAP_HEIGHT;
+        for index in 0..fingers {
+            let x0 = SD_COLUMN + pitch * index;
+            layout.add(pdk::POLY, Rect::new(x0, -pdk::POLY_ENDCAP, x0 + self.length, strap_y0));
+        }
+        let strap = Rect::new(SD_COLUMN, strap_y0, diff.x1 - SD_COLUMN, strap_y1);
+        layout.add(pdk::POLY, strap);
+
+        // gate contacts: licon, li, mcon and the met1 strap
+        let contact_row = strap.grow_xy(-pdk::LI_CONTACT_ENCLOSURE_END, -(STRAP_HEIGHT - pdk::LICON_SIZE) / 2);
+        let poly_contacts = cut_array(contact_row, pdk::LICON_SIZE, pdk::LICON_SPACE);
+        let npc = poly_contacts
+            .iter()
+            .copied()
+            .reduce(|a, b| a.union(&b))
+            .map(|row| row.grow(pdk::NPC_POLY_CONTACT_ENCLOSURE));
+        layout.add_all(pdk::LICON, poly_contacts);
+        if let Some(npc) = npc {
+            layout.add(pdk::NPC, npc);
+        }
+        let li_strap = Rect::new(strap.x0, contact_row.y0, strap.x1, contact_row.y1);
+        layout.add(pdk::LI, li_strap);
+        let mcon_row = li_strap.grow_xy(-pdk::MET1_MCON_ENCLOSURE_END, Nm(0));
+        layout.add_all(pdk::MCON, cut_array(mcon_row, pdk::MCON_SIZE, pdk::MCON_SPACE));
+        let gate = li_strap.grow_xy(Nm(0), pdk::MET1_MCON_ENCLOSURE_END);
+        layout.add(pdk::MET1, gate);
+
+        // source and drain columns
+        let mut columns = Vec::with_capacity(fingers as usize + 1);
+        for index in 0..=fingers {
+            let x0 = pitch * index;
+            let column = Rect::new(x0, Nm(0), x0 + SD_COLUMN, finger);
+            let contact_region = column.grow(-pdk::LICON_DIFF_ENCLOSURE_END);
+            let contacts = cut_array(contact_region, pdk::LICON_SIZE, pdk::LICON_SPACE);
+            let span = contacts.iter().copied().reduce(|a, b| a.union(&b)).expect("finger width is checked");
+            layout.add_all(pdk::LICON, contacts);
+            let li = span.grow_xy(Nm(0), pdk::LI_CONTACT_ENCLOSURE_END);
+            layout.add(pdk::LI, li);
+            let mcons = cut_array(span, pdk::MCON_SIZE, pdk::MCON_SPACE);
+            let mcon_span = mcons.iter().copied().reduce(|a, b| a.union(&b)).expect("finger width is checked");
+            layout.add_all(pdk::MCON, mcons);
+            let strip = Rect::new(column.x0, mcon_span.y0 - pdk::MET1_MCON_ENCLOSURE_END, column.x1, mcon_span.y1 + pdk::MET1_MCON_ENCLOSURE_END);
+            layout.add(pdk::MET1, strip);
+            columns.push(strip);
+        }
+
+        NfetLayout { layout, diff, columns, gate }
+    }
+}
+
+impl NfetLayout {
+    pub fn translate(&mut self, dx: Nm, dy: Nm) {
+        self.layout.translate(dx, dy);
+        self.diff = self.diff.translate(dx, dy);
+        self.gate = self.gate.translate(dx, dy);
+        for column in &mut self.columns {
+            *column = column.translate(dx, dy);
+        }
+    }
+
+    pub fn sources(&self) -> impl Iterator<Item = &Rect> {
+        self.columns.iter().step_by(2)
+    }
+
+    pub fn drains(&self) -> impl Iterator<Item = &Rect> {
+        self.columns.iter().skip(1).step_by(2)
+    }
+
+    /// Connects every column of one kind to a met2 lane that crosses the
+    /// device horizontally.
+    pub fn tie_columns(&self, layout: &mut Layout, sources: bool, lane: Rect) -> Result<(), String> {
+        let columns: Vec<&Rect> = if sources { self.sources().collect() } else { self.drains().collect() };
+        for column in columns {
+            geom::VIA1.draw(layout, *column, lane)?;
+        }
+        Ok(())
+    }
+
+    /// The region, beyond the diffusion, that a well tap must keep clear of:
+    /// poly end caps below and the gate strap above.
+    pub fn keepout(&self) -> Rect {
+        let above = STRAP_GAP + STRAP_HEIGHT;
+        Rect::new(self.diff.x0, self.diff.y0, self.diff.x1, self.diff.y1 + above)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn nfet(width: i64, length: i64, fingers: u32) -> Nfet {
+        Nfet { width: Nm(width), length: Nm(length), fingers }
+    }
+
+    #[test]
+    fn columns_alternate_source_and_drain() {
+        let device = nfet(4000, 1000, 4).layout();
+        assert_eq!(device.columns.len(), 5);
+        assert_eq!(device.sources().count(), 3);
+        assert_eq!(device.drains().count(), 2);
+    }
+
+    #[test]
+    fn finger_below_minimum_is_refused() {
+        assert!(nfet(830, 1000, 2).check().is_err());
+        assert!(nfet(840, 1000, 2).check().is_ok());
+    }
+
+    #[test]
+    fn width_that_does_not_split_is_refused() {
+        assert!(nfet(10005, 1000, 2).check().is_err());
+    }
+
+    #[test]
+    fn spice_instance_names_total_width_and_fingers() {
+        let line = nfet(96000, 1000, 8).spice("M2", "V2", "G2", "Y", "Y");
+        assert_eq!(line, "XM2 V2 G2 Y Y sky130_fd_pr__nfet_01v8 L=1 W=96 nf=8");
+    }
+}

@@ -1,0 +1,11 @@
+// ---------------------------------------------------------------------------
+// lib.rs    spoolsizer: a floating active inductor on SKY130
+// ---------------------------------------------------------------------------
+
+pub mod cell;
+pub mod device;
+pub mod geom;
+pub mod pdk;
+pub mod sizes;
+pub mod units;
+pub mod view;

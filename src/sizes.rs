@@ -1,0 +1,142 @@
+// ---------------------------------------------------------------------------
+// sizes.rs    reading sizing files with file-and-line errors
+// ---------------------------------------------------------------------------
+
+use std::fmt;
+use std::ops::Range;
+use std::path::{Path, PathBuf};
+
+use serde::de::{self, Deserializer, Visitor};
+use serde::Deserialize;
+
+use crate::units::Nm;
+
+/// A fault in an input file, located where it can be.
+#[derive(Debug, Clone, PartialEq)]
+pub struct InputError {
+    pub path: PathBuf,
+    pub line: Option<usize>,
+    pub message: String,
+}
+
+impl fmt::Display for InputError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match self.line {
+            Some(line) => write!(f, "{}:{}: {}", self.path.display(), line, self.message),
+            None => write!(f, "{}: {}", self.path.display(), self.message),
+        }
+    }
+}
+
+impl std::error::Error for InputError {}
+
+/// A length in micrometres as written in TOML, integer or float.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Micrometres(pub f64);
+
+impl<'de> Deserialize<'de> for Micrometres {
+    fn deserialize<D: Deserializer<'de>>(deserializer: D) -> Result<Self, D::Error> {
+        struct Number;
+        impl Visitor<'_> for Number {
+            type Value = Micrometres;
+            fn expecting(&self, f: &mut fmt::Formatter) -> fmt::Result {
+                f.write_str("a length in micrometres")
+            }
+            fn visit_i64<E: de::Error>(self, value: i64) -> Result<Micrometres, E> {
+                Ok(Micrometres(value as f64))
+            }
+            fn visit_f64<E: de::Error>(self, value: f64) -> Result<Micrometres, E> {
+                Ok(Micrometres(value))
+            }
+        }
+        deserializer.deserialize_any(Number)
+    }
+}
+
+/// A sizing file's text, with what is needed to point at a line of it.
+pub struct SizingText {
+    pub path: PathBuf,
+    pub text: String,
+}
+
+impl SizingText {
+    pub fn read(path: &Path) -> Result<SizingText, InputError> {
+        let text = std::fs::read_to_string(path).map_err(|error| InputError {
+            path: path.to_path_buf(),
+            line: None,
+            message: format!("cannot read the sizing file: {error}"),
+        })?;
+        Ok(SizingText { path: path.to_path_buf(), text })
+    }
+
+    pub fn parse<T: serde::de::DeserializeOwned>(&self) -> Result<T, InputError> {
+        toml::from_str(&self.text).map_err(|error| InputError {
+            path: self.path.clone(),
+            line: error.span().map(|span| self.line_of(&span)),
+            message: error.message().to_string(),
+        })
+    }
+
+    pub fn line_of(&self, span: &Range<usize>) -> usize {
+        self.text[..span.start.min(self.text.len())].matches('\n').count() + 1
+    }
+
+    pub fn error(&self, span: &Range<usize>, message: impl Into<String>) -> InputError {
+        InputError { path: self.path.clone(), line: Some(self.line_of(span)), message: message.into() }
+    }
+
+    /// The length of a spanned value on the grid, or an error at its line.
+    pub fn length(&self, value: &toml::Spanned<Micrometres>) -> Result<Nm, InputError> {
+        let um = value.get_ref().0;
+        if um <= 0.0 {
+            return Err(self.error(&value.span(), format!("{um} um is not a positive length")));
+        }
+        Nm::from_um(um).map_err(|message| self.error(&value.span(), message))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[derive(Deserialize)]
+    #[serde(deny_unknown_fields)]
+    struct Sample {
+        width_um: toml::Spanned<Micrometres>,
+    }
+
+    fn text(body: &str) -> SizingText {
+        SizingText { path: PathBuf::from("sizing/sample.toml"), text: body.to_string() }
+    }
+
+    #[test]
+    fn integer_and_float_lengths_are_read() {
+        let file = text("width_um = 2\n");
+        let sample: Sample = file.parse().unwrap();
+        assert_eq!(file.length(&sample.width_um).unwrap(), Nm(2000));
+        let file = text("width_um = 1.41\n");
+        let sample: Sample = file.parse().unwrap();
+        assert_eq!(file.length(&sample.width_um).unwrap(), Nm(1410));
+    }
+
+    #[test]
+    fn garbled_line_is_named() {
+        let error = text("\n\nwidth_um = = 3\n").parse::<Sample>().err().unwrap();
+        assert_eq!(error.line, Some(3));
+        assert!(error.to_string().starts_with("sizing/sample.toml:3:"));
+    }
+
+    #[test]
+    fn off_grid_length_names_its_line() {
+        let file = text("# lengths\nwidth_um = 0.151\n");
+        let sample: Sample = file.parse().unwrap();
+        let error = file.length(&sample.width_um).unwrap_err();
+        assert_eq!(error.line, Some(2));
+    }
+
+    #[test]
+    fn missing_file_names_the_path() {
+        let error = SizingText::read(Path::new("sizing/absent.toml")).err().unwrap();
+        assert!(error.to_string().starts_with("sizing/absent.toml: cannot read"));
+    }
+}

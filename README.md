@@ -1,0 +1,44 @@
+# spoolsizer
+
+spoolsizer sizes a MOS-only floating active inductor on SKY130 and draws it. The block is the symmetrical form of the three-NMOS core in "Novel Positive and Negative Active Inductor Circuit Designs" (chapters 2 and 3), biased by a constant-gm reference and placed in a deep n-well with a guard ring. The tool reads device sizes from a TOML file under `sizing/` and writes each cell's SPICE subcircuit, GDS layout (through gds21) and LEF abstract (through lef21) from one typed struct per cell. Every device is drawn by the tool from the kit's rule values; no kit macro or PCell output is used.
+
+## 1 Commands
+
+The two commands below do all the set-up on a fresh machine of the `chip` kind. Cargo fetches the crates on the first build; the kit, the EDA tools and the Rust toolchain come with the machine.
+
+| command | what it does |
+|---|---|
+| `make views` | the main job: builds the tool and writes `cells/inductor_core.spice`, `lef/inductor_core.lef` and `build/gds/inductor_core.gds` from `sizing/inductor_core.toml` |
+| `make test` | the tests: `cargo test`, fresh views under `build/views` and `build/gds`, then `signoff run signoff/spoolsizer.toml` whole, and the pending list |
+
+`.ci/run` installs what CI uses and calls `make test`.
+
+## 2 Tools the project needs
+
+The following tools are used where the machine keeps them.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC in Magic and KLayout, LVS in Netgen, extraction, LEF, specification rows and the check that committed views equal fresh ones |
+| Rust 1.95 with cargo | builds the tool (`RUSTUP_HOME=/root/.rustup`) |
+| OpenROAD | reads the LEF in one test |
+| sky130A under `$PDK_ROOT` | rule values, layer numbers and device models |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which names what is not met or not built yet.
+
+## 3 Crates
+
+gds21 and lef21 are used at 3.0.0-pre.2, the newest versions that crates.io serves. lef21 3.0.0-pre.2 writes the MACRO statement with a trailing semicolon, which OpenROAD's LEF parser refuses, so the LEF writer removes it.
+
+## 4 Repository
+
+The repository is arranged as listed in the following table.
+
+| path | contents |
+|---|---|
+| `src/` | the tool: `pdk` (layers and rule values), `device` (Nfet, MimCap, PolyResistor, GuardRing, DeepNwell), `cell` (InductorCore), `view` (SPICE, GDS, LEF) |
+| `sizing/` | device sizes that the cells read |
+| `cells/`, `lef/` | generated SPICE and LEF views, committed |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheets and the project's design-review table |
+| `tests/` | integration tests and their cases |
