@@ -86,9 +86,10 @@ this project. A step number refers to the plan's order of work.
        take 50 to 60 minutes in series.
      - note
      - Measure the run time at the first landing and keep benches lean.
-     - Measured at this landing on the core cell alone: ``signoff run``
-       took 5 s and ``.ci/run`` on a clean clone 1 to 2 minutes, mostly the
-       Rust build. The figure will grow with the benches of step 4.
+     - Measured with ``time`` at the landing of the core cell alone:
+       ``signoff run signoff/spoolsizer.toml`` took 5.1 s and ``.ci/run`` on
+       a clean clone with an empty HOME took 19 s, most of it the Rust build.
+       Both will grow with the benches of step 4.
 
 2 Cases of the second review
 ============================

@@ -65,10 +65,6 @@ impl Rect {
         let y1 = self.y1.min(other.y1);
         (x0 < x1 && y0 < y1).then_some(Rect { x0, y0, x1, y1 })
     }
-
-    pub fn area_nm2(&self) -> i64 {
-        self.width().0 * self.height().0
-    }
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -128,10 +124,6 @@ impl Layout {
             .filter(|shape| layers.contains(&shape.layer))
             .map(|shape| shape.rect)
             .reduce(|a, b| a.union(&b))
-    }
-
-    pub fn bbox(&self) -> Option<Rect> {
-        self.shapes.iter().map(|shape| shape.rect).reduce(|a, b| a.union(&b))
     }
 
     /// The drawn outline of the cell (prBoundary).

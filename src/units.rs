@@ -25,10 +25,6 @@ impl Nm {
         Ok(Nm(nm as i64))
     }
 
-    pub fn um(self) -> f64 {
-        self.0 as f64 / 1000.0
-    }
-
     /// Rounds down to the grid.
     pub fn snap_down(self) -> Nm {
         Nm(self.0.div_euclid(GRID) * GRID)

@@ -17,7 +17,8 @@ use toml::Spanned;
 
 use crate::cell::{Cell, Port, PortUse};
 use crate::device::deep_nwell::DeepNwell;
-use crate::device::guard_ring::{GuardRing, TapKind};
+use crate::device::guard_ring::{GuardRing, TapKind, RING_WIDTH};
+use crate::device::mimcap::BOTTOM_PLATE_MARGIN;
 use crate::device::nfet::NfetLayout;
 use crate::device::{MimCap, Nfet, PolyKind, PolyResistor};
 use crate::geom::{self, Layout, Rect};
@@ -154,6 +155,18 @@ const OUTER_GAP: Nm = Nm(1000);
 const BOUNDARY_MARGIN: Nm = Nm(500);
 const PIN_LENGTH: Nm = Nm(1000);
 
+// floorplan values against the rules they must meet
+const _: () = assert!(DEVICE_TAP_GAP.0 >= pdk::DIFFTAP_SPACE.0 && DEVICE_TAP_GAP.0 >= 2 * pdk::IMPLANT_ENCLOSURE.0);
+const _: () = assert!(DEVICE_GAP.0 >= pdk::DIFFTAP_SPACE.0);
+const _: () = assert!(WELL_CLEARANCE.0 >= pdk::PTAP_NWELL_SPACE.0);
+const _: () = assert!(DEVICE_TAP_GAP.0 + RING_WIDTH.0 + WELL_CLEARANCE.0 >= pdk::NDIFF_NWELL_SPACE.0);
+const _: () = assert!(SPLIT_HEIGHT.0 >= pdk::NWELL_WIDTH.0);
+const _: () = assert!(LANE_GAP.0 >= pdk::MET2_SPACE.0);
+const _: () = assert!(TRUNK_WIDTH.0 >= pdk::MET3_WIDTH.0 && TRUNK_PITCH.0 - TRUNK_WIDTH.0 >= pdk::MET3_SPACE.0);
+const _: () = assert!(TRUNK_PLATE_GAP.0 >= pdk::BOTTOM_PLATE_MET3_SPACE.0);
+const _: () = assert!(TRUNK_PLATE_GAP.0 + BOTTOM_PLATE_MARGIN.0 >= pdk::CAPM_MET3_SPACE.0);
+const _: () = assert!(OUTER_GAP.0 >= pdk::PTAP_NWELL_SPACE.0);
+
 const TRUNK_NETS: [&str; 5] = ["Y", "V1", "V2", "G2", "X"];
 
 /// A met2 run that ends on the trunk of its net.
@@ -235,7 +248,7 @@ impl Cell for InductorCore {
         let mut m3 = self.m3.layout();
         let split_y0 = ring_a.outer().y1 + WELL_CLEARANCE;
         let split_y1 = split_y0 + SPLIT_HEIGHT;
-        let row_b = split_y1 + WELL_CLEARANCE + crate::device::guard_ring::RING_WIDTH + DEVICE_TAP_GAP;
+        let row_b = split_y1 + WELL_CLEARANCE + RING_WIDTH + DEVICE_TAP_GAP;
         m2.translate(Nm(0), row_b);
         m3.translate(m2.diff.x1 + DEVICE_GAP, row_b);
         let ring_b = GuardRing { kind: TapKind::P, inner: ring_inside(&[&m2, &m3]) };

@@ -20,6 +20,10 @@ pub struct DeepNwell {
 pub const RING_OUTSIDE: Nm = Nm(500);
 pub const RING_INSIDE: Nm = Nm(1300);
 
+const _: () = assert!(RING_OUTSIDE.0 >= pdk::NWELL_OVER_DNWELL_OUTSIDE.0);
+const _: () = assert!(RING_INSIDE.0 >= pdk::NWELL_OVER_DNWELL_INSIDE.0);
+const _: () = assert!((RING_OUTSIDE.0 + RING_INSIDE.0 - RING_WIDTH.0) / 2 >= pdk::NTAP_NWELL_ENCLOSURE.0);
+
 impl DeepNwell {
     /// The deep n-well that leaves `interior` free of the n-well ring.
     pub fn around(interior: Rect) -> DeepNwell {
@@ -44,9 +48,6 @@ impl DeepNwell {
     pub fn check(&self) -> Result<(), String> {
         if self.area.width() < pdk::DNWELL_WIDTH || self.area.height() < pdk::DNWELL_WIDTH {
             return Err("deep n-well narrower than dnwell.2".into());
-        }
-        if RING_OUTSIDE < pdk::NWELL_OVER_DNWELL_OUTSIDE || RING_INSIDE < pdk::NWELL_OVER_DNWELL_INSIDE {
-            return Err("n-well ring does not cover the deep n-well edge (nwell.5a, nwell.6)".into());
         }
         for split in &self.splits {
             if split.width().min(split.height()) < pdk::NWELL_WIDTH {

@@ -25,6 +25,9 @@ pub struct GuardRing {
 /// Tap width: one contact with the licon.7 enclosure on both sides.
 pub const RING_WIDTH: Nm = Nm(410);
 
+const _: () = assert!(RING_WIDTH.0 >= pdk::LICON_SIZE.0 + 2 * pdk::LICON_TAP_ENCLOSURE_END.0);
+const _: () = assert!(RING_WIDTH.0 + 2 * pdk::IMPLANT_ENCLOSURE.0 >= pdk::IMPLANT_WIDTH.0);
+
 impl GuardRing {
     pub fn outer(&self) -> Rect {
         self.inner.grow(RING_WIDTH)

@@ -16,6 +16,8 @@ pub struct MimCap {
 /// Margin of the met3 bottom plate around capm, above capm.3's minimum.
 pub const BOTTOM_PLATE_MARGIN: Nm = Nm(500);
 
+const _: () = assert!(BOTTOM_PLATE_MARGIN.0 >= pdk::MET3_CAPM_ENCLOSURE.0);
+
 #[derive(Clone, Debug)]
 pub struct MimCapLayout {
     pub layout: Layout,

@@ -20,6 +20,19 @@ const SD_COLUMN: Nm = Nm(290);
 const STRAP_GAP: Nm = Nm(250);
 const STRAP_HEIGHT: Nm = Nm(350);
 
+// drawn values against the rules they must meet
+const _: () = assert!(SD_COLUMN.0 >= pdk::LICON_SIZE.0 + 2 * pdk::LICON_GATE_SPACE.0);
+const _: () = assert!(SD_COLUMN.0 >= pdk::SD_EXTENSION.0);
+const _: () = assert!(SD_COLUMN.0 >= pdk::LICON_SIZE.0 + pdk::LICON_GATE_SPACE.0 + pdk::LICON_DIFF_ENCLOSURE.0);
+const _: () = assert!(pdk::LICON_SIZE.0 >= pdk::LI_WIDTH.0);
+const _: () = assert!(STRAP_GAP.0 >= pdk::POLY_DIFF_SPACE.0);
+const _: () = assert!((STRAP_HEIGHT.0 - pdk::LICON_SIZE.0) / 2 >= pdk::LICON_POLY_ENCLOSURE_END.0);
+const _: () = assert!(STRAP_GAP.0 + (STRAP_HEIGHT.0 - pdk::LICON_SIZE.0) / 2 >= pdk::POLY_CONTACT_DIFF_SPACE.0);
+const _: () = assert!(pdk::LI_CONTACT_ENCLOSURE_END.0 >= pdk::LICON_POLY_ENCLOSURE.0);
+const _: () = assert!(pdk::LICON_SIZE.0 + 2 * pdk::NPC_POLY_CONTACT_ENCLOSURE.0 >= pdk::NPC_WIDTH.0);
+const _: () = assert!(pdk::POLY_WIDTH.0 >= pdk::MET1_SPACE.0);
+const _: () = assert!(pdk::POLY_WIDTH.0 + SD_COLUMN.0 - pdk::LICON_SIZE.0 >= pdk::LI_SPACE.0);
+
 /// What the cell needs to wire an Nfet: the met1 strip on each source or
 /// drain column (even columns are sources) and the met1 gate strap.
 #[derive(Clone, Debug)]
