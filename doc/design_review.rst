@@ -5,8 +5,8 @@ Design review
 1 Findings of the plan's review
 ===============================
 
-The plan was reviewed before any circuit was built, and the findings were
-fixed in the plan. The following table gives, for each finding, the failing
+The design review of the plan found the faults below before any circuit
+was built, and the plan was then fixed. The following table gives, for each finding, the failing
 case in brief, its severity, the fix and the test or run that covers it in
 this project. A step number refers to the plan's order of work.
 
