@@ -5,31 +5,37 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use clap::{Parser, Subcommand};
+
 use spoolsizer::cell::{Cell, InductorCore};
 use spoolsizer::view::Views;
 
-const USAGE: &str = "\
-usage: spoolsizer views [--sizing FILE] [--out DIR]
+/// Sizes a floating active inductor on SKY130 and writes its views.
+#[derive(Parser)]
+#[command(name = "spoolsizer", version)]
+struct Arguments {
+    #[command(subcommand)]
+    command: Command,
+}
 
-  views    writes DIR/cells/inductor_core.spice, DIR/lef/inductor_core.lef
-           and build/gds/inductor_core.gds from the sizing file
-           (defaults: sizing/inductor_core.toml and the current folder)";
+#[derive(Subcommand)]
+enum Command {
+    /// Writes the SPICE, LEF and GDS views of the inductor core
+    Views {
+        /// Sizing file that the core is read from
+        #[arg(long, value_name = "FILE", default_value = "sizing/inductor_core.toml")]
+        sizing: PathBuf,
 
-fn views(arguments: &[String]) -> Result<(), String> {
-    let mut sizing = PathBuf::from("sizing/inductor_core.toml");
-    let mut out = PathBuf::from(".");
-    let mut rest = arguments.iter();
-    while let Some(flag) = rest.next() {
-        let value = rest.next().ok_or_else(|| format!("{flag} needs a value\n{USAGE}"))?;
-        match flag.as_str() {
-            "--sizing" => sizing = PathBuf::from(value),
-            "--out" => out = PathBuf::from(value),
-            _ => return Err(format!("unknown option {flag}\n{USAGE}")),
-        }
-    }
-    let core = InductorCore::from_file(&sizing).map_err(|error| error.to_string())?;
+        /// Folder that receives cells/, lef/ and gds/
+        #[arg(long, value_name = "DIR", default_value = ".")]
+        out: PathBuf,
+    },
+}
+
+fn views(sizing: &Path, out: &Path) -> Result<(), String> {
+    let core = InductorCore::from_file(sizing).map_err(|error| error.to_string())?;
     let source = sizing.to_string_lossy().replace('\\', "/");
-    let built = Views::build(&core, &source, &out, Path::new("build/gds")).map_err(|error| format!("{}: {error}", core.name()))?;
+    let built = Views::build(&core, &source, out).map_err(|error| format!("{}: {error}", core.name()))?;
     built.write()?;
     for (path, _) in &built.files {
         println!("wrote {}", path.display());
@@ -38,14 +44,8 @@ fn views(arguments: &[String]) -> Result<(), String> {
 }
 
 fn main() -> ExitCode {
-    let arguments: Vec<String> = std::env::args().skip(1).collect();
-    let result = match arguments.first().map(String::as_str) {
-        Some("views") => views(&arguments[1..]),
-        Some("help" | "--help" | "-h") => {
-            println!("{USAGE}");
-            Ok(())
-        }
-        _ => Err(USAGE.to_string()),
+    let result = match Arguments::parse().command {
+        Command::Views { sizing, out } => views(&sizing, &out),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

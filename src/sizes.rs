@@ -9,7 +9,13 @@ use std::path::{Path, PathBuf};
 use serde::de::{self, Deserializer, Visitor};
 use serde::Deserialize;
 
+use crate::device::BLOCK_AREA_MAX;
+use crate::pdk;
 use crate::units::Nm;
+
+/// No drawn length can exceed the block's area limit over the narrowest
+/// shape the kit allows, so a longer one is refused before it is drawn.
+pub const LENGTH_MAX: Nm = Nm((BLOCK_AREA_MAX / pdk::POLY_WIDTH.0 as i128) as i64);
 
 /// A fault in an input file, located where it can be.
 #[derive(Debug, Clone, PartialEq)]
@@ -91,6 +97,15 @@ impl SizingText {
         if um <= 0.0 {
             return Err(self.error(&value.span(), format!("{um} um is not a positive length")));
         }
+        if um > LENGTH_MAX.0 as f64 / 1000.0 {
+            return Err(self.error(
+                &value.span(),
+                format!(
+                    "{um} um exceeds {LENGTH_MAX} um, the longest side of any device within the block's area limit of {} um2",
+                    BLOCK_AREA_MAX / 1_000_000
+                ),
+            ));
+        }
         Nm::from_um(um).map_err(|message| self.error(&value.span(), message))
     }
 }
@@ -132,6 +147,18 @@ mod tests {
         let sample: Sample = file.parse().unwrap();
         let error = file.length(&sample.width_um).unwrap_err();
         assert_eq!(error.line, Some(2));
+    }
+
+    #[test]
+    fn length_just_past_the_bound_is_refused() {
+        let file = text("width_um = 200000\n");
+        let sample: Sample = file.parse().unwrap();
+        assert_eq!(file.length(&sample.width_um).unwrap(), Nm(200_000_000));
+        let file = text("width_um = 200000.005\n");
+        let sample: Sample = file.parse().unwrap();
+        let error = file.length(&sample.width_um).unwrap_err();
+        assert_eq!(error.line, Some(1));
+        assert!(error.message.contains("exceeds 200000 um"), "{}", error.message);
     }
 
     #[test]

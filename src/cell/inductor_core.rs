@@ -20,7 +20,7 @@ use crate::device::deep_nwell::DeepNwell;
 use crate::device::guard_ring::{GuardRing, TapKind, RING_WIDTH};
 use crate::device::mimcap::BOTTOM_PLATE_MARGIN;
 use crate::device::nfet::NfetLayout;
-use crate::device::{MimCap, Nfet, PolyKind, PolyResistor};
+use crate::device::{MimCap, Nfet, PolyKind, PolyResistor, Size};
 use crate::geom::{self, Layout, Rect};
 use crate::pdk;
 use crate::sizes::{InputError, Micrometres, SizingText};
@@ -91,7 +91,14 @@ impl InductorCore {
                 length: file.length(&entry.length_um)?,
                 fingers: *entry.fingers.get_ref(),
             };
-            device.check().map_err(|message| file.error(&entry.width_um.span(), message))?;
+            device.check().map_err(|error| {
+                let span = match error.size {
+                    Size::Width => entry.width_um.span(),
+                    Size::Length => entry.length_um.span(),
+                    Size::Fingers => entry.fingers.span(),
+                };
+                file.error(&span, error.message)
+            })?;
             Ok(device)
         };
         let m1 = fet(&entries.m1)?;
@@ -102,25 +109,23 @@ impl InductorCore {
         lanes(Nm(0), m2.finger_width().min(m3.finger_width()), LANES_B)
             .map_err(|message| file.error(&narrower.width_um.span(), message))?;
 
-        let capacitor = MimCap {
-            width: file.length(&entries.capacitor.width_um)?,
-            length: file.length(&entries.capacitor.length_um)?,
-        };
-        capacitor.check().map_err(|message| file.error(&entries.capacitor.width_um.span(), message))?;
-
-        let resistor = &entries.series_resistor;
-        let kind = PolyKind::from_model(resistor.model.get_ref()).ok_or_else(|| {
-            file.error(
-                &resistor.model.span(),
-                format!("model '{}' is not res_high_po or res_xhigh_po", resistor.model.get_ref()),
-            )
+        let entry = &entries.capacitor;
+        let capacitor = MimCap { width: file.length(&entry.width_um)?, length: file.length(&entry.length_um)? };
+        capacitor.check().map_err(|error| {
+            let span = if error.size == Size::Length { entry.length_um.span() } else { entry.width_um.span() };
+            file.error(&span, error.message)
         })?;
-        let series_resistor = PolyResistor {
-            kind,
-            width: file.length(&resistor.width_um)?,
-            length: file.length(&resistor.length_um)?,
-        };
-        series_resistor.check().map_err(|message| file.error(&resistor.width_um.span(), message))?;
+
+        let entry = &entries.series_resistor;
+        let kind = PolyKind::from_model(entry.model.get_ref()).ok_or_else(|| {
+            file.error(&entry.model.span(), format!("model '{}' is not res_high_po or res_xhigh_po", entry.model.get_ref()))
+        })?;
+        let series_resistor =
+            PolyResistor { kind, width: file.length(&entry.width_um)?, length: file.length(&entry.length_um)? };
+        series_resistor.check().map_err(|error| {
+            let span = if error.size == Size::Length { entry.length_um.span() } else { entry.width_um.span() };
+            file.error(&span, error.message)
+        })?;
 
         Ok(InductorCore { m1, m2, m3, capacitor, series_resistor })
     }
@@ -389,7 +394,7 @@ impl Cell for InductorCore {
 mod tests {
     use super::*;
 
-    pub fn plan_sizes() -> InductorCore {
+    pub fn starting_sizes() -> InductorCore {
         let fet = |width, length, fingers| Nfet { width: Nm(width), length: Nm(length), fingers };
         InductorCore {
             m1: fet(192000, 2000, 16),
@@ -402,7 +407,7 @@ mod tests {
 
     #[test]
     fn layout_builds_with_every_port_pinned() {
-        let core = plan_sizes();
+        let core = starting_sizes();
         let layout = core.layout().unwrap();
         for port in core.ports() {
             assert!(layout.pins.iter().any(|pin| pin.name == port.name), "{}", port.name);

@@ -2,6 +2,7 @@
 // mimcap.rs    cap_mim_m3_1 with met3 bottom and met4 top plate
 // ---------------------------------------------------------------------------
 
+use crate::device::{within_block_area, Size, SizeError};
 use crate::geom::{self, Layout, Rect};
 use crate::pdk;
 use crate::units::Nm;
@@ -27,16 +28,21 @@ pub struct MimCapLayout {
 }
 
 impl MimCap {
-    pub fn check(&self) -> Result<(), String> {
-        if self.width < pdk::CAPM_WIDTH || self.length < pdk::CAPM_WIDTH {
-            return Err(format!(
-                "capacitor {} x {} um is below the {} um capm width (capm.1)",
-                self.width,
-                self.length,
-                pdk::CAPM_WIDTH
-            ));
+    pub fn check(&self) -> Result<(), SizeError> {
+        for (side, size) in [(self.width, Size::Width), (self.length, Size::Length)] {
+            if side < pdk::CAPM_WIDTH {
+                return Err(SizeError::new(
+                    size,
+                    format!(
+                        "capacitor {} x {} um is below the {} um capm width (capm.1)",
+                        self.width,
+                        self.length,
+                        pdk::CAPM_WIDTH
+                    ),
+                ));
+            }
         }
-        Ok(())
+        within_block_area("the capacitor", self.width, self.length, Size::Width)
     }
 
     /// The top plate comes first, as the kit's model and netgen expect.
@@ -90,7 +96,14 @@ mod tests {
     }
 
     #[test]
-    fn narrow_capacitor_is_refused() {
-        assert!(MimCap { width: Nm(995), length: Nm(5000) }.check().is_err());
+    fn narrow_capacitor_is_refused_at_its_narrow_side() {
+        assert_eq!(MimCap { width: Nm(995), length: Nm(5000) }.check().unwrap_err().size, Size::Width);
+        assert_eq!(MimCap { width: Nm(5000), length: Nm(995) }.check().unwrap_err().size, Size::Length);
+    }
+
+    #[test]
+    fn capacitor_just_past_the_block_area_is_refused() {
+        assert!(MimCap { width: Nm(100_000), length: Nm(300_000) }.check().is_ok());
+        assert!(MimCap { width: Nm(100_000), length: Nm(300_005) }.check().is_err());
     }
 }

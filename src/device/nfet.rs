@@ -2,6 +2,7 @@
 // nfet.rs    multi-finger nfet_01v8 with a top gate strap
 // ---------------------------------------------------------------------------
 
+use crate::device::{within_block_area, Size, SizeError};
 use crate::geom::{self, cut_array, Layout, Rect};
 use crate::pdk;
 use crate::units::Nm;
@@ -48,27 +49,39 @@ impl Nfet {
         self.width / self.fingers as i64
     }
 
-    pub fn check(&self) -> Result<(), String> {
+    pub fn check(&self) -> Result<(), SizeError> {
         if self.fingers == 0 {
-            return Err("an nfet needs at least one finger".into());
+            return Err(SizeError::new(Size::Fingers, "an nfet needs at least one finger"));
         }
         if self.width.0 % self.fingers as i64 != 0 || !self.finger_width().on_grid() {
-            return Err(format!(
-                "W = {} um does not split into {} fingers on the 5 nm grid",
-                self.width, self.fingers
+            return Err(SizeError::new(
+                Size::Width,
+                format!("W = {} um does not split into {} fingers on the 5 nm grid", self.width, self.fingers),
             ));
         }
         if self.finger_width() < pdk::FET_WIDTH_MIN {
-            return Err(format!(
-                "finger width {} um is below the {} um minimum (diff/tap.2)",
-                self.finger_width(),
-                pdk::FET_WIDTH_MIN
+            return Err(SizeError::new(
+                Size::Width,
+                format!("finger width {} um is below the {} um minimum (diff/tap.2)", self.finger_width(), pdk::FET_WIDTH_MIN),
             ));
         }
         if self.length < pdk::POLY_WIDTH {
-            return Err(format!("L = {} um is below the {} um minimum (poly.1a)", self.length, pdk::POLY_WIDTH));
+            return Err(SizeError::new(
+                Size::Length,
+                format!("L = {} um is below the {} um minimum (poly.1a)", self.length, pdk::POLY_WIDTH),
+            ));
         }
-        Ok(())
+
+        // the longer side of the diffusion takes the blame
+        let across = self.diffusion_length();
+        let along = if across > self.finger_width() { Size::Length } else { Size::Width };
+        within_block_area("the diffusion", across, self.finger_width(), along)
+    }
+
+    /// Length of the diffusion across all fingers and their columns.
+    fn diffusion_length(&self) -> Nm {
+        let fingers = self.fingers as i64;
+        self.length * fingers + SD_COLUMN * (fingers + 1)
     }
 
     pub fn spice(&self, name: &str, drain: &str, gate: &str, source: &str, body: &str) -> String {
@@ -88,7 +101,7 @@ impl Nfet {
         let fingers = self.fingers as i64;
         let finger = self.finger_width();
         let pitch = self.length + SD_COLUMN;
-        let diff = Rect::new(Nm(0), Nm(0), self.length * fingers + SD_COLUMN * (fingers + 1), finger);
+        let diff = Rect::new(Nm(0), Nm(0), self.diffusion_length(), finger);
         layout.add(pdk::DIFF, diff);
         layout.add(pdk::NSDM, diff.grow(pdk::IMPLANT_ENCLOSURE));
 
@@ -205,6 +218,27 @@ mod tests {
     #[test]
     fn width_that_does_not_split_is_refused() {
         assert!(nfet(10005, 1000, 2).check().is_err());
+    }
+
+    #[test]
+    fn zero_fingers_are_blamed_on_the_fingers() {
+        assert_eq!(nfet(96000, 1000, 0).check().unwrap_err().size, Size::Fingers);
+    }
+
+    #[test]
+    fn diffusion_just_past_the_block_area_is_refused() {
+        // 8 fingers of L = 1 um span 10.61 um; 10.61 x 2827.52 um is just inside 30000 um2
+        assert!(nfet(8 * 2_827_520, 1000, 8).check().is_ok());
+        let error = nfet(8 * 2_827_525, 1000, 8).check().unwrap_err();
+        assert_eq!(error.size, Size::Width);
+        assert!(error.message.contains("area limit of 30000 um2"), "{}", error.message);
+    }
+
+    #[test]
+    fn a_long_diffusion_is_blamed_on_the_length() {
+        // one finger of 0.42 um: 30000 um2 allows a span of 71428.57 um, L plus two columns
+        assert!(nfet(420, 71_427_990, 1).check().is_ok());
+        assert_eq!(nfet(420, 71_427_995, 1).check().unwrap_err().size, Size::Length);
     }
 
     #[test]

@@ -2,6 +2,7 @@
 // poly_resistor.rs    res_high_po and res_xhigh_po at fixed widths
 // ---------------------------------------------------------------------------
 
+use crate::device::{within_block_area, Size, SizeError};
 use crate::geom::{cut_array, Layout, Rect};
 use crate::pdk;
 use crate::units::Nm;
@@ -53,20 +54,26 @@ impl PolyResistor {
         pdk::PRES_WIDTHS.iter().find(|(width, _)| *width == self.width).map(|(_, suffix)| *suffix)
     }
 
-    pub fn check(&self) -> Result<(), String> {
+    pub fn check(&self) -> Result<(), SizeError> {
         if self.width_suffix().is_none() {
             let widths: Vec<String> = pdk::PRES_WIDTHS.iter().map(|(width, _)| width.to_string()).collect();
-            return Err(format!(
-                "{} width {} um is not one of the kit's widths ({} um)",
-                self.kind.model(),
-                self.width,
-                widths.join(", ")
+            return Err(SizeError::new(
+                Size::Width,
+                format!(
+                    "{} width {} um is not one of the kit's widths ({} um)",
+                    self.kind.model(),
+                    self.width,
+                    widths.join(", ")
+                ),
             ));
         }
         if self.length < LENGTH_MIN {
-            return Err(format!("{} length {} um is below {} um", self.kind.model(), self.length, LENGTH_MIN));
+            return Err(SizeError::new(
+                Size::Length,
+                format!("{} length {} um is below {} um", self.kind.model(), self.length, LENGTH_MIN),
+            ));
         }
-        Ok(())
+        within_block_area("the resistor body", self.width, self.length, Size::Length)
     }
 
     pub fn model(&self) -> String {
@@ -162,6 +169,13 @@ mod tests {
     fn width_off_the_kit_list_is_refused() {
         assert!(resistor(1400).check().is_err());
         assert!(resistor(350).check().is_ok());
+    }
+
+    #[test]
+    fn body_just_past_the_block_area_is_refused() {
+        let body = |length| PolyResistor { kind: PolyKind::High, width: Nm(1410), length: Nm(length) };
+        assert!(body(21_276_595).check().is_ok());
+        assert_eq!(body(21_276_600).check().unwrap_err().size, Size::Length);
     }
 
     #[test]

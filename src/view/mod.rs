@@ -6,6 +6,7 @@ pub mod gds;
 pub mod lef;
 pub mod spice;
 
+use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 
 use crate::cell::Cell;
@@ -15,42 +16,107 @@ pub struct Views {
     pub files: Vec<(PathBuf, Vec<u8>)>,
 }
 
+/// `path` with `suffix` added to its file name.
+fn beside(path: &Path, suffix: &str) -> PathBuf {
+    let mut name = OsString::from(path.file_name().expect("a view is a file"));
+    name.push(suffix);
+    path.with_file_name(name)
+}
+
+fn failed(path: &Path, error: std::io::Error) -> String {
+    format!("{}: {error}", path.display())
+}
+
 impl Views {
-    /// SPICE and LEF go under `text_root` (the committed copies when that is
-    /// the project's root), GDS under `gds_root`.
-    pub fn build(cell: &dyn Cell, source: &str, text_root: &Path, gds_root: &Path) -> Result<Views, String> {
+    /// Every view of the cell under `out`: SPICE in cells/, LEF in lef/ and
+    /// GDS in gds/.
+    pub fn build(cell: &dyn Cell, source: &str, out: &Path) -> Result<Views, String> {
         let layout = cell.layout()?;
         let name = cell.name();
         Ok(Views {
             files: vec![
-                (text_root.join("cells").join(format!("{name}.spice")), spice::write(cell, source).into_bytes()),
-                (text_root.join("lef").join(format!("{name}.lef")), lef::write(cell, &layout, source)?.into_bytes()),
-                (gds_root.join(format!("{name}.gds")), gds::write(name, &layout)?),
+                (out.join("cells").join(format!("{name}.spice")), spice::write(cell, source).into_bytes()),
+                (out.join("lef").join(format!("{name}.lef")), lef::write(cell, &layout, source)?.into_bytes()),
+                (out.join("gds").join(format!("{name}.gds")), gds::write(name, &layout)?),
             ],
         })
     }
 
-    /// Writes every view beside its target first and renames them into place
-    /// only when all were written, so a failure leaves no partial view.
+    /// Writes all views or none. Each goes to a temporary file beside its
+    /// target first. Only when all are written are the old views moved
+    /// aside and the new ones renamed into place, and a failed rename puts
+    /// the old ones back. Folders made here are removed again on failure.
     pub fn write(&self) -> Result<(), String> {
+        let mut folders = Vec::new();
         let mut staged = Vec::new();
-        let result = self.files.iter().try_for_each(|(path, bytes)| {
-            let folder = path.parent().expect("views live in a folder");
-            std::fs::create_dir_all(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
-            let temporary = path.with_extension("partial");
-            staged.push((temporary.clone(), path.clone()));
-            std::fs::write(&temporary, bytes).map_err(|error| format!("{}: {error}", temporary.display()))
-        });
-        let result = result.and_then(|()| {
-            staged.iter().try_for_each(|(temporary, path)| {
-                std::fs::rename(temporary, path).map_err(|error| format!("{}: {error}", path.display()))
-            })
-        });
-        if result.is_err() {
-            for (temporary, _) in &staged {
-                let _ = std::fs::remove_file(temporary);
+        let mut placed = Vec::new();
+        let result = self.stage(&mut folders, &mut staged).and_then(|()| place(&staged, &mut placed));
+
+        match result {
+            Ok(()) => {
+                for (_, backup) in &placed {
+                    if let Some(backup) = backup {
+                        std::fs::remove_file(backup).map_err(|error| failed(backup, error))?;
+                    }
+                }
+                Ok(())
+            }
+            Err(message) => {
+                // put the old views back
+                for (path, backup) in placed.iter().rev() {
+                    let _ = match backup {
+                        Some(backup) => std::fs::rename(backup, path),
+                        None => std::fs::remove_file(path),
+                    };
+                }
+                for (temporary, _) in &staged {
+                    let _ = std::fs::remove_file(temporary);
+                }
+                for folder in folders.iter().rev() {
+                    let _ = std::fs::remove_dir(folder);
+                }
+                Err(message)
             }
         }
-        result
     }
+
+    fn stage(&self, folders: &mut Vec<PathBuf>, staged: &mut Vec<(PathBuf, PathBuf)>) -> Result<(), String> {
+        for (path, bytes) in &self.files {
+            let folder = path.parent().expect("views live in a folder");
+            let missing: Vec<&Path> =
+                folder.ancestors().take_while(|above| !above.as_os_str().is_empty() && !above.exists()).collect();
+            for above in missing.into_iter().rev() {
+                std::fs::create_dir(above).map_err(|error| failed(above, error))?;
+                folders.push(above.to_path_buf());
+            }
+            if !folder.is_dir() {
+                return Err(format!("{}: not a folder", folder.display()));
+            }
+            let temporary = beside(path, ".partial");
+            std::fs::write(&temporary, bytes).map_err(|error| failed(&temporary, error))?;
+            staged.push((temporary, path.clone()));
+        }
+        Ok(())
+    }
+}
+
+/// Moves each staged view into place, recording the old view's backup.
+fn place(staged: &[(PathBuf, PathBuf)], placed: &mut Vec<(PathBuf, Option<PathBuf>)>) -> Result<(), String> {
+    for (temporary, path) in staged {
+        let backup = if path.exists() {
+            let backup = beside(path, ".previous");
+            std::fs::rename(path, &backup).map_err(|error| failed(path, error))?;
+            Some(backup)
+        } else {
+            None
+        };
+        if let Err(error) = std::fs::rename(temporary, path) {
+            if let Some(backup) = &backup {
+                let _ = std::fs::rename(backup, path);
+            }
+            return Err(failed(path, error));
+        }
+        placed.push((path.clone(), backup));
+    }
+    Ok(())
 }
