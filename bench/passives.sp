@@ -1,10 +1,10 @@
 * passives.sp    C1 and Rz of inductor_core at tt, 27 C
 * ---------------------------------------------------------------------------
-* Sizes as in sizing/inductor_core.toml. Run from the project's root:
-*   ngspice -b bench/passives.sp
+* Sizes as in sizing/inductor_core.toml. Run from the project's root with
+* make passives, or with ngspice -b where PDK_ROOT is set.
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * C1: 31.5 um square MIM
 Vcap  top 0 dc 0 ac 1

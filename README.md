@@ -4,14 +4,17 @@ spoolsizer sizes a MOS-only floating active inductor on SKY130 and draws it. The
 
 ## 1 Commands
 
-The two commands below do all the set-up on a fresh machine of the `chip` kind. Cargo fetches the crates on the first build; the kit, the EDA tools and the Rust toolchain come with the machine.
+The project runs on a Debian machine with ngspice, Magic, Netgen, KLayout, OpenROAD, the Rust toolchain and sky130A under `PDK_ROOT`. The two commands below do all the set-up from a plain login shell, even with an empty HOME, because the Makefile gives `RUSTUP_HOME`, `PDK_ROOT` and cargo's folder the defaults of such a machine where they are not set. Cargo fetches the crates from the crate registry on the first build.
 
 | command | what it does |
 |---|---|
-| `make views` | the main job: builds the tool and writes `cells/inductor_core.spice`, `lef/inductor_core.lef` and `build/gds/inductor_core.gds` from `sizing/inductor_core.toml` |
-| `make test` | the tests: `cargo test`, fresh views under `build/views` and `build/gds`, then `signoff run signoff/spoolsizer.toml` whole, and the pending list |
+| `make views` | the main job: builds the tool and writes `cells/inductor_core.spice`, `lef/inductor_core.lef` and `gds/inductor_core.gds` from `sizing/inductor_core.toml` |
+| `make test` | the tests: `cargo test`, fresh views under `build/views`, then `signoff run signoff/spoolsizer.toml` whole, and the pending list |
+| `make passives` | simulates C1 and Rz of the core at tt and 27 C (`bench/passives.sp`) |
 
-`.ci/run` installs what CI uses and calls `make test`.
+`.ci/run` installs what CI uses and runs `make test` and then `make views`, both from a plain login shell with an empty HOME.
+
+`spoolsizer views --out DIR` writes every view under DIR, in `cells/`, `lef/` and `gds/`. The default DIR is the current folder, so `make views` rewrites the committed SPICE and LEF views; `gds/` is not committed. All views are written or none: each goes to a temporary file first, and on any failure the old views are left as they were. A size is refused with the file and line that hold it when it is off the 5 nm grid, below a rule of the kit, or larger than the block's area limit of 30000 um2 allows for a single device. `spoolsizer --help` lists the commands and their options.
 
 ## 2 Tools the project needs
 
@@ -20,7 +23,7 @@ The following tools are used where the machine keeps them.
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off: DRC in Magic and KLayout, LVS in Netgen, extraction, LEF, specification rows and the check that committed views equal fresh ones |
-| Rust 1.95 with cargo | builds the tool (`RUSTUP_HOME=/root/.rustup`) |
+| Rust 1.95 with cargo | builds the tool |
 | OpenROAD | reads the LEF in one test |
 | sky130A under `$PDK_ROOT` | rule values, layer numbers and device models |
 
@@ -28,7 +31,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## 3 Crates
 
-gds21 and lef21 are used at 3.0.0-pre.2, the newest versions that crates.io serves. lef21 3.0.0-pre.2 writes the MACRO statement with a trailing semicolon, which OpenROAD's LEF parser refuses, so the LEF writer removes it.
+gds21 and lef21 are used at 3.0.0-pre.2, the newest versions that the crate registry serves. lef21 3.0.0-pre.2 writes the MACRO statement with a trailing semicolon, which OpenROAD's LEF parser refuses, so the LEF writer removes it. The command line is parsed by clap 4.
 
 ## 4 Repository
 
@@ -39,6 +42,7 @@ The repository is arranged as listed in the following table.
 | `src/` | the tool: `pdk` (layers and rule values), `device` (Nfet, MimCap, PolyResistor, GuardRing, DeepNwell), `cell` (InductorCore), `view` (SPICE, GDS, LEF) |
 | `sizing/` | device sizes that the cells read |
 | `cells/`, `lef/` | generated SPICE and LEF views, committed |
+| `bench/` | ngspice decks |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheets and the project's design-review table |
 | `tests/` | integration tests and their cases |
