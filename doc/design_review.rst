@@ -6,9 +6,12 @@ Design review
 ===============================
 
 The design review of the plan found the faults below before any circuit
-was built, and the plan was then fixed. The following table gives, for each finding, the failing
-case in brief, its severity, the fix and the test or run that covers it in
-this project. A step number refers to the plan's order of work.
+was built, and the plan was then fixed. Findings R10 to R12 came from the
+review of the bias, trim and common-mode changes, held after the core cell
+was drawn. The following table gives, for each finding, the
+failing case in brief, its severity, the fix and the test or run that covers
+it in this project. Where nothing covers a finding yet, the row of
+``signoff/pending`` that keeps it open is named.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +31,11 @@ this project. A step number refers to the plan's order of work.
        rows stability_port and stability_ladder, fault
        series_resistor_removed.
      - Rz is in ``inductor_core`` and LVS of ``signoff run`` holds the layout
-       to it. Pole check: not covered yet (step 3). Kick rows and fault: not
-       covered yet (step 4).
+       to it. The pole check, the kick rows and the fault are not covered
+       yet (``review:check:stability_poles``,
+       ``spoolsizer:spec:stability_port*``,
+       ``spoolsizer:spec:stability_ladder*`` and
+       ``review:fault:series_resistor_removed``).
    * - R2
      - A level shift of 0.15 V gives gds1 near 24 uS and a phase at 1 MHz of
        33 to 37 degrees at tt; reaching gX = 4 uS by length alone pulls the
@@ -39,21 +45,25 @@ this project. A step number refers to the plan's order of work.
        near 2 um, gX budget against the low capacitor corner, gds taken at
        each device's own Vds.
      - L1 = 2 um in ``sizing/inductor_core.toml``. The Vds1 limit and the gX
-       budget: not covered yet (step 2, the solver).
+       budget are not covered yet, because the sizing solver that holds
+       them is not built; the phase row ``spoolsizer:spec:phase_1_10mhz*``
+       is open.
    * - R3
      - A beta multiplier without start-up passes every bench that starts from
        an operating point, yet a VDD ramp leaves it at 4.7 pA.
      - high
      - Locked row startup_current after a ramp with no operating point, the
        triangle bench from a ramp, fault startup_removed.
-     - Not covered yet (step 4).
+     - Not covered yet (``spoolsizer:spec:startup_current*`` and
+       ``review:fault:startup_removed``).
    * - R4
      - Halving C in the sizing input is re-solved away, and a trim that
        calibrates L pulls a halved cell capacitor back.
      - medium
      - The trim calibrates the bias current against the resistor, and the
        fault halves the MimCap area in the cell after the sizing.
-     - Not covered yet (step 4).
+     - Not covered yet (``brief:fault:halved_capacitor`` and
+       ``brief:later:bias_trim``).
    * - R5
      - The triangle bench's 0.8 mV step is near the simulator's tolerance,
        and a zero-width PULSE triangle becomes a sawtooth in ngspice 45.
@@ -61,35 +71,70 @@ this project. A step number refers to the plan's order of work.
      - reltol near 1e-6 and a 1 ns step in that deck, a non-zero pulse width,
        both slopes' di/dt held within 1 % of 40 A/s, a cross-check against
        the ac inductance within 5 %.
-     - Not covered yet (step 4).
+     - Not covered yet (``spoolsizer:spec:triangle_inductance*`` and
+       ``review:check:triangle_against_ac``).
    * - R6
      - VCM's 2.7 kOhm cannot carry the 314 ohm terminations of the ladder.
      - medium
      - VCM is a DC reference that the neighbour buffers; benches return the
        terminations to an ideal bench buffer.
-     - Not covered yet (step 6).
+     - Not covered yet (``brief:cell:ladder_filter``).
    * - R7
      - The plan's resistor TC was wrong, and the combined library applies no
        TC to res_xhigh_po while libs.tech/ngspice gives about -1450 ppm/K.
      - low
      - Resistor values and TCs read from both libraries during
        characterisation, a study run with the ngspice library.
-     - Not covered yet (step 2 for the tables, step 7 for the study).
+     - Not covered yet. The characterisation tables are not built, and the
+       study is open as ``review:study:resistor_tc``, whose reason starts
+       with 'tool:' because ngspice 45 drops the TC that the combined
+       library declares on the resistor's body.
    * - R8
      - The ladder's PSRR rests on the VCM replica's PMOS source, which gives
        24.6 dB at the edge of the slow corner's headroom.
      - note
      - The replica is designed for margin at ss_cold.
-     - Not covered yet (step 6).
+     - Not covered yet (``spoolsizer:spec:filter_psrr_1mhz*``).
    * - R9
      - About 65 bench runs, the faults' reruns and three extractions could
        take 50 to 60 minutes in series.
      - note
      - Measure the run time at the first landing and keep benches lean.
-     - Measured with ``time`` at the landing of the core cell alone:
-       ``signoff run signoff/spoolsizer.toml`` took 5.1 s and ``.ci/run`` on
-       a clean clone with an empty HOME took 19 s, most of it the Rust build.
-       Both will grow with the benches of step 4.
+     - Measured with ``time`` on a clean clone of commit b3b27d4 (the core
+       cell alone), with an empty HOME, on 2026-12-24:
+       ``CI=true bash .ci/run`` took 39.9 s. The checks of ``signoff run``
+       report 8 s of it, and the rest is the crate download, the Rust build
+       and ``cargo test``. It will grow with the benches of the bias and
+       the symmetric block.
+   * - R10
+     - A VCM placed for equal margin to both rails moves by half of any
+       supply change, which leaves the ladder 6.1 dB of rejection at 1 MHz
+       against 26 dB.
+     - high
+     - The VCM replica is referenced to VSS, so a change of VDD falls on the
+       PMOS sources' margin. The supply bench prints dVCM/dVDD.
+     - Not covered yet (``brief:cell:active_inductor`` and
+       ``spoolsizer:spec:filter_psrr_1mhz*``).
+   * - R11
+     - A 10 uA source-follower level shifter makes the block oscillate from
+       its operating point (0.44 V p-p on M at 25 MHz at tt) while every ac
+       row passes.
+     - high
+     - The shifter and Rz are designed together, as a resistor shifter
+       bypassed by a MIM capacitor, with the port kick bench and the pole
+       check on the result.
+     - Not covered yet (``brief:cell:active_inductor``,
+       ``spoolsizer:spec:stability_port*`` and
+       ``review:check:stability_poles``).
+   * - R12
+     - The cold headroom corner is fs, not ss: at -40 C and 1.71 V with gm
+       held, 0.188 V is left to each of the PMOS source and the NMOS sink.
+     - low
+     - fs at -40 C and 1.71 V joins the crossings, and sources and sinks
+       stay saturated at a Vds of 0.18 V.
+     - Not covered yet (``brief:cell:constant_gm_bias``,
+       ``brief:cell:active_inductor`` and
+       ``brief:study:corner_crossings``).
 
 2 Cases of the second review
 ============================

@@ -111,9 +111,12 @@ the substrate is the body terminal of Rz.
 4 Sizes
 =======
 
-The sizes are read from ``sizing/inductor_core.toml``. They start from the
-plan's values (C = 2 pF, gm near 0.89 mS at 45 uA, L1 near 2 um, Rz of 0.5 to
-1 kOhm) and will be replaced by the solver's. The following table lists them.
+The sizes are read from ``sizing/inductor_core.toml``. They are starting
+values for C = 2 pF, gm near 0.89 mS at 45 uA, L1 near 2 um and Rz of 0.5 to
+1 kOhm, and will be replaced by the sizing solver's. No single device may be
+larger than the block's area limit of 30000 um2, and a size off the grid,
+below a rule or past that limit is refused with its file and line. The
+following table lists them.
 
 .. list-table::
    :header-rows: 1
@@ -144,9 +147,9 @@ plan's values (C = 2 pF, gm near 0.89 mS at 45 uA, L1 near 2 um, Rz of 0.5 to
      -
 
 The values of the two passives at tt and 27 C are given in the following
-table. Each was simulated with ``ngspice -b bench/passives.sp`` (ngspice 45,
-combined sky130 library) and compared with a hand calculation from the model
-parameters.
+table. Each was simulated with ``make passives`` (ngspice 45, combined
+sky130 library, run on 2026-12-24) and compared with a hand calculation from
+the model parameters.
 
 .. list-table::
    :header-rows: 1
@@ -176,6 +179,7 @@ lies right of the channel with X brought to its top plate in met4. Rz lies
 below C1 and joins C1's bottom plate in met3.
 
 The cell measures 88.47 by 44.66 um, 3951.1 um2. That area is the figure
-``inductor_core.area_um2`` of ``signoff run signoff/spoolsizer.toml``, which
+``inductor_core.area_um2`` of ``signoff run signoff/spoolsizer.toml`` in
+``.ci/run`` on a clean clone of commit b3b27d4 (2026-12-24), and that run
 also passed Magic's full DRC, the KLayout deck with front-end, back-end and
 grid rules, and netgen LVS with ports and device sizes.
