@@ -93,8 +93,8 @@ impl Views {
                 return Err(format!("{}: not a folder", folder.display()));
             }
             let temporary = beside(path, ".partial");
+            staged.push((temporary.clone(), path.clone()));
             std::fs::write(&temporary, bytes).map_err(|error| failed(&temporary, error))?;
-            staged.push((temporary, path.clone()));
         }
         Ok(())
     }
