@@ -9,7 +9,7 @@ use std::path::{Path, PathBuf};
 use serde::de::{self, Deserializer, Visitor};
 use serde::Deserialize;
 
-use crate::device::BLOCK_AREA_MAX;
+use crate::device::{Size, SizeError, BLOCK_AREA_MAX};
 use crate::pdk;
 use crate::units::Nm;
 
@@ -89,6 +89,11 @@ impl SizingText {
 
     pub fn error(&self, span: &Range<usize>, message: impl Into<String>) -> InputError {
         InputError { path: self.path.clone(), line: Some(self.line_of(span)), message: message.into() }
+    }
+
+    /// A device check's refusal, at the line of the size it names.
+    pub fn refused(&self, error: SizeError, span: impl Fn(Size) -> Range<usize>) -> InputError {
+        self.error(&span(error.size), error.message)
     }
 
     /// The length of a spanned value on the grid, or an error at its line.

@@ -92,12 +92,11 @@ impl InductorCore {
                 fingers: *entry.fingers.get_ref(),
             };
             device.check().map_err(|error| {
-                let span = match error.size {
+                file.refused(error, |size| match size {
                     Size::Width => entry.width_um.span(),
                     Size::Length => entry.length_um.span(),
                     Size::Fingers => entry.fingers.span(),
-                };
-                file.error(&span, error.message)
+                })
             })?;
             Ok(device)
         };
@@ -111,10 +110,7 @@ impl InductorCore {
 
         let entry = &entries.capacitor;
         let capacitor = MimCap { width: file.length(&entry.width_um)?, length: file.length(&entry.length_um)? };
-        capacitor.check().map_err(|error| {
-            let span = if error.size == Size::Length { entry.length_um.span() } else { entry.width_um.span() };
-            file.error(&span, error.message)
-        })?;
+        capacitor.check().map_err(|error| file.refused(error, |size| plane_span(size, &entry.width_um, &entry.length_um)))?;
 
         let entry = &entries.series_resistor;
         let kind = PolyKind::from_model(entry.model.get_ref()).ok_or_else(|| {
@@ -122,13 +118,17 @@ impl InductorCore {
         })?;
         let series_resistor =
             PolyResistor { kind, width: file.length(&entry.width_um)?, length: file.length(&entry.length_um)? };
-        series_resistor.check().map_err(|error| {
-            let span = if error.size == Size::Length { entry.length_um.span() } else { entry.width_um.span() };
-            file.error(&span, error.message)
-        })?;
+        series_resistor
+            .check()
+            .map_err(|error| file.refused(error, |size| plane_span(size, &entry.width_um, &entry.length_um)))?;
 
         Ok(InductorCore { m1, m2, m3, capacitor, series_resistor })
     }
+}
+
+/// The line of a passive's width or length, as its check names it.
+fn plane_span(size: Size, width: &Spanned<Micrometres>, length: &Spanned<Micrometres>) -> std::ops::Range<usize> {
+    if size == Size::Length { length.span() } else { width.span() }
 }
 
 // ---------------------------------------------------------------------------
