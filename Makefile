@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# Makefile    views, tests and sign-off of spoolsizer
+# Makefile    tables, sizing, views, tests and sign-off of spoolsizer
 # ---------------------------------------------------------------------------
 
 # defaults for a plain login shell, where neither cargo nor the kit is set up
@@ -10,9 +10,12 @@ export PATH        := $(PATH):/root/.cargo/bin
 
 CARGO      ?= cargo
 SPOOLSIZER := target/release/spoolsizer
+JOBS       ?=
+TARGET     := --inductance 10u --capacitance 2p --band 1meg,10meg
+TABLES     := build/tables/passives.table
 SOURCES    := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: views test signoff passives clean
+.PHONY: tables sizing views test signoff passives clean
 
 $(SPOOLSIZER): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -21,9 +24,23 @@ $(SPOOLSIZER): $(SOURCES)
 views: $(SPOOLSIZER)
 	$(SPOOLSIZER) views
 
-# unit tests, fresh views beside the committed ones, then sign-off whole
+# transistor and passive tables from ngspice, at most JOBS runs at once if set
+tables: $(TABLES)
+
+$(TABLES): $(SPOOLSIZER)
+	$(SPOOLSIZER) characterize --out build/tables$(if $(JOBS), --jobs $(JOBS))
+
+# the core's sizes for the block's target, into the committed sizing/
+sizing: $(TABLES)
+	$(SPOOLSIZER) size $(TARGET)
+
+# unit tests, fresh tables and sizes and views beside the committed ones,
+# then sign-off whole
 test: $(SPOOLSIZER)
 	$(CARGO) test --release --locked
+	rm -rf build/tables build/sizing
+	$(MAKE) tables
+	$(SPOOLSIZER) size $(TARGET) --out build/sizing
 	$(MAKE) signoff
 
 signoff: $(SPOOLSIZER)

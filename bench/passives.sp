@@ -6,9 +6,9 @@
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-* C1: 31.5 um square MIM
+* C1: 31.475 um square MIM
 Vcap  top 0 dc 0 ac 1
-XC1   top 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+XC1   top 0 sky130_fd_pr__cap_mim_m3_1 W=31.475 L=31.475
 
 * Rz at its length, and at twice it for the sheet resistance
 Vrz   a 0 dc 1

@@ -3,9 +3,12 @@
 // ---------------------------------------------------------------------------
 
 pub mod cell;
+pub mod characterize;
 pub mod device;
 pub mod geom;
+pub mod ngspice;
 pub mod pdk;
 pub mod sizes;
+pub mod sizing;
 pub mod units;
 pub mod view;

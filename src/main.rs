@@ -8,6 +8,8 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use spoolsizer::cell::{Cell, InductorCore};
+use spoolsizer::characterize::{self, Arguments as Characterize};
+use spoolsizer::sizing::command::{self as sizing, Arguments as Size};
 use spoolsizer::view::Views;
 
 /// Sizes a floating active inductor on SKY130 and writes its views.
@@ -30,6 +32,12 @@ enum Command {
         #[arg(long, value_name = "DIR", default_value = ".")]
         out: PathBuf,
     },
+
+    /// Sweeps the kit's transistors and passives in ngspice and writes their tables
+    Characterize(Characterize),
+
+    /// Sizes the inductor core for a target and writes its sizing file
+    Size(Size),
 }
 
 fn views(sizing: &Path, out: &Path) -> Result<(), String> {
@@ -43,9 +51,21 @@ fn views(sizing: &Path, out: &Path) -> Result<(), String> {
     Ok(())
 }
 
+/// The command line as it was typed, for the first line of what it writes.
+fn command_line() -> String {
+    let mut words = vec!["spoolsizer".to_string()];
+    for argument in std::env::args().skip(1) {
+        let plain = !argument.is_empty() && argument.chars().all(|c| c.is_ascii_alphanumeric() || "-_.,:/=+".contains(c));
+        words.push(if plain { argument } else { format!("'{argument}'") });
+    }
+    words.join(" ")
+}
+
 fn main() -> ExitCode {
     let result = match Arguments::parse().command {
         Command::Views { sizing, out } => views(&sizing, &out),
+        Command::Characterize(arguments) => characterize::characterize(&arguments, &command_line()),
+        Command::Size(arguments) => sizing::size(&arguments),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -36,6 +36,15 @@ impl fmt::Display for InputError {
 
 impl std::error::Error for InputError {}
 
+/// The text of an input file, or an error that names it and `what` it is.
+pub fn read_text(path: &Path, what: &str) -> Result<String, InputError> {
+    std::fs::read_to_string(path).map_err(|error| InputError {
+        path: path.to_path_buf(),
+        line: None,
+        message: format!("cannot read the {what}: {error}"),
+    })
+}
+
 /// A length in micrometres as written in TOML, integer or float.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Micrometres(pub f64);
@@ -67,11 +76,7 @@ pub struct SizingText {
 
 impl SizingText {
     pub fn read(path: &Path) -> Result<SizingText, InputError> {
-        let text = std::fs::read_to_string(path).map_err(|error| InputError {
-            path: path.to_path_buf(),
-            line: None,
-            message: format!("cannot read the sizing file: {error}"),
-        })?;
+        let text = read_text(path, "sizing file")?;
         Ok(SizingText { path: path.to_path_buf(), text })
     }
 

@@ -10,9 +10,8 @@ use lef21::{LefGeometry, LefLibrary, LefShape};
 use spoolsizer::cell::{Cell, InductorCore};
 use spoolsizer::view::Views;
 
-fn project(path: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
-}
+mod common;
+use common::{files_under, fresh_folder, project};
 
 // ---------------------------------------------------------------------------
 // SPICE subcircuit
@@ -107,13 +106,6 @@ fn openroad_reads_the_lef() {
 // views command
 // ---------------------------------------------------------------------------
 
-fn fresh_folder(case: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(case);
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
-
 fn spoolsizer(arguments: &[&str], folder: &Path) -> Output {
     Command::new(env!("CARGO_BIN_EXE_spoolsizer")).args(arguments).current_dir(folder).output().unwrap()
 }
@@ -123,22 +115,6 @@ fn views(case: &str, sizing: &Path) -> (Output, PathBuf) {
     let folder = fresh_folder(case);
     let output = spoolsizer(&["views", "--sizing", sizing.to_str().unwrap()], &folder);
     (output, folder)
-}
-
-fn files_under(folder: &Path) -> Vec<PathBuf> {
-    let mut found = Vec::new();
-    let mut pending = vec![folder.to_path_buf()];
-    while let Some(next) = pending.pop() {
-        for entry in std::fs::read_dir(next).unwrap() {
-            let path = entry.unwrap().path();
-            if path.is_dir() {
-                pending.push(path);
-            } else {
-                found.push(path);
-            }
-        }
-    }
-    found
 }
 
 fn refused(case: &str, line: Option<usize>, says: &str) {

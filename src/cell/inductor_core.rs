@@ -48,6 +48,10 @@ struct CoreFile {
     m3: FetEntry,
     capacitor: CapEntry,
     series_resistor: ResistorEntry,
+    /// The solver's point, which the views do not read.
+    #[serde(default)]
+    #[allow(dead_code)]
+    design: Option<toml::Value>,
 }
 
 #[derive(Deserialize)]

@@ -1,0 +1,172 @@
+// ---------------------------------------------------------------------------
+// check.rs    the sized core's gm values from an ngspice op
+// ---------------------------------------------------------------------------
+
+use std::fmt::Write as _;
+use std::path::Path;
+
+use crate::cell::{Cell, InductorCore};
+use crate::characterize::{library_path, Library};
+use crate::ngspice::{self, Run};
+use crate::sizing::{Sizing, INDUCTANCE_TOLERANCE};
+
+pub const OP_OUTPUT: &str = "op.txt";
+pub const AC_OUTPUT: &str = "ac.txt";
+
+/// Vectors the op writes, in order: gm of M1, M2 and M3, then the
+/// capacitances that the tables' device capacitance on X is built from.
+const QUANTITIES: [(&str, &str); 6] =
+    [("xm1", "gm"), ("xm2", "gm"), ("xm3", "gm"), ("xm1", "cgd"), ("xm2", "cgd"), ("xm2", "cgg")];
+
+fn vector(device: &str, quantity: &str) -> String {
+    format!("@m.xcore.{device}.msky130_fd_pr__nfet_01v8[{quantity}]")
+}
+
+fn vectors() -> Vec<String> {
+    QUANTITIES.iter().map(|(device, quantity)| vector(device, quantity)).collect()
+}
+
+/// The core as drawn, biased at the solved point by ideal bench sources:
+/// its branch currents into X and V1, the level shift as a voltage source
+/// from X to G2, and Y held where the solver placed it. Y is held through
+/// 1 H and V2 is held at ac by 1 F, so that at the band's low edge Y swings
+/// freely and Im(V1) / w of a 1 A ac current is the core's inductance.
+pub fn deck(core: &InductorCore, sizing: &Sizing, library: &Path) -> String {
+    let design = &sizing.design;
+    let mut deck = String::new();
+    writeln!(deck, "* sized inductor_core at its design point").unwrap();
+    writeln!(deck, ".lib {} {}", library.display(), design.corner.process).unwrap();
+    deck.push_str(&core.spice());
+    writeln!(deck, "Vdd   vdd 0  {}", design.corner.vdd).unwrap();
+    writeln!(deck, "Vy    yd  0  {:.6}", design.bias.vy).unwrap();
+    writeln!(deck, "Ly    yd  y  1").unwrap();
+    writeln!(deck, "Cm    v2  0  1").unwrap();
+    writeln!(deck, "I1    vdd x  {:.6e}", sizing.currents.m1).unwrap();
+    writeln!(deck, "I3    vdd v1 {:.6e}", sizing.currents.m3).unwrap();
+    if sizing.target.m_current > 0.0 {
+        writeln!(deck, "Im    vdd v2 {:.6e}", sizing.target.m_current).unwrap();
+    }
+    writeln!(deck, "Iac   0   v1 dc 0 ac 1").unwrap();
+    writeln!(deck, "Vsh   x   g2 {:.6}", sizing.level_shift).unwrap();
+    writeln!(deck, "Xcore v1 v2 x g2 y vdd 0 inductor_core").unwrap();
+    let vectors = vectors();
+    writeln!(deck, ".save v(v1) {}", vectors.join(" ")).unwrap();
+    writeln!(deck, ".control").unwrap();
+    writeln!(deck, "set num_threads=1").unwrap();
+    writeln!(deck, "set wr_singlescale").unwrap();
+    writeln!(deck, "set wr_vecnames").unwrap();
+    writeln!(deck, "option numdgt=7").unwrap();
+    writeln!(deck, "option temp={}", design.corner.temp_c).unwrap();
+    writeln!(deck, "op").unwrap();
+    writeln!(deck, "wrdata {OP_OUTPUT} {}", vectors.join(" ")).unwrap();
+    writeln!(deck, "ac lin 1 {0:e} {0:e}", sizing.target.band.0).unwrap();
+    writeln!(deck, "let inductance = imag(v(v1)) / (2 * pi * real(frequency))").unwrap();
+    writeln!(deck, "wrdata {AC_OUTPUT} inductance").unwrap();
+    writeln!(deck, ".endc").unwrap();
+    writeln!(deck, ".end").unwrap();
+    deck
+}
+
+/// What the op and the ac gave, beside what the tables gave.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct OpCheck {
+    pub gm: [f64; 3],
+    /// Device capacitance on X as the tables' formula gives it from the
+    /// op's own values, and as the ac inductance shows it.
+    pub cx_formula: f64,
+    pub cx_simulated: f64,
+    /// The PMOS source's capacitance on X, which is not in the bench.
+    pub cx_source: f64,
+    /// Equation (2.1) with the op's gm values and the simulated C_X.
+    pub inductance: f64,
+    pub target: f64,
+}
+
+impl OpCheck {
+    pub fn error(&self) -> f64 {
+        self.inductance / self.target - 1.0
+    }
+
+    pub fn met(&self) -> bool {
+        self.error().abs() <= INDUCTANCE_TOLERANCE
+    }
+}
+
+/// Judges the op's values and the ac inductance of the core without its
+/// PMOS source.
+pub fn judge(sizing: &Sizing, values: &[f64], ac_inductance: f64) -> Result<OpCheck, String> {
+    let [gm1, gm2, gm3, cgd1, cgd2, cgg2] = values else {
+        return Err(format!("the op gave {} values, and {} are read", values.len(), QUANTITIES.len()));
+    };
+    let gm = [*gm1, *gm2, *gm3];
+    if gm.iter().any(|g| !(*g > 0.0)) {
+        return Err("a transconductance of the op is not positive".into());
+    }
+    if !(ac_inductance > 0.0) {
+        return Err(format!("the ac gave an inductance of {ac_inductance:e} H, which is not positive"));
+    }
+    let (cgd1, cgd2, cgg2) = (cgd1.abs(), cgd2.abs(), cgg2.abs());
+    let law = (gm2 + gm3) / (gm1 * gm2 * gm3);
+    let cx_formula = cgd1 + cgd2 + (cgg2 - cgd2).max(0.0) * gm3 / (gm2 + gm3);
+    let cx_simulated = ac_inductance / law - sizing.target.capacitance;
+    let cx_source = sizing.design.bias.source.cgd;
+    let inductance = (sizing.target.capacitance + cx_simulated + cx_source) * law;
+    Ok(OpCheck { gm, cx_formula, cx_simulated, cx_source, inductance, target: sizing.target.core_inductance() })
+}
+
+/// Simulates the op and the ac in their own folder and reads them back.
+pub fn run(core: &InductorCore, sizing: &Sizing, folder: &Path) -> Result<OpCheck, String> {
+    let library = library_path(Library::Combined)?;
+    let run = Run {
+        name: "size_check".into(),
+        folder: folder.to_path_buf(),
+        deck: deck(core, sizing, &library),
+        outputs: vec![OP_OUTPUT.into(), AC_OUTPUT.into()],
+    };
+    ngspice::run_all(std::slice::from_ref(&run), 1)?;
+
+    let (values, ac_inductance) = read(folder)?;
+    judge(sizing, &values, ac_inductance)
+}
+
+/// The op's values and the ac inductance, as the deck wrote them.
+pub fn read(folder: &Path) -> Result<(Vec<f64>, f64), String> {
+    // an op has no sweep, so wrdata writes the plot's first saved vector,
+    // V1, as the scale
+    let vectors = vectors();
+    let mut names = vec!["v1"];
+    names.extend(vectors.iter().map(String::as_str));
+    let op = ngspice::read_wrdata(&folder.join(OP_OUTPUT), &names).map_err(|error| error.to_string())?;
+    let ac = ngspice::read_wrdata(&folder.join(AC_OUTPUT), &["frequency", "inductance"]).map_err(|error| error.to_string())?;
+    match (op.as_slice(), ac.as_slice()) {
+        ([op], [ac]) => Ok((op[1..].to_vec(), ac[1])),
+        _ => Err(format!("{OP_OUTPUT} and {AC_OUTPUT} must hold one row each, and hold {} and {}", op.len(), ac.len())),
+    }
+}
+
+pub fn report(check: &OpCheck, sizing: &Sizing) -> String {
+    let small = &sizing.design.small;
+    let mut text = String::new();
+    writeln!(text, "ngspice op and ac of the sized core at {}", sizing.design.corner.label()).unwrap();
+    for (name, op, table) in [("gm1", check.gm[0], small.gm1), ("gm2", check.gm[1], small.gm2), ("gm3", check.gm[2], small.gm3)] {
+        writeln!(text, "  {name} = {:.4} mS (tables {:.4} mS, {:+.2} %)", op * 1e3, table * 1e3, 100.0 * (op / table - 1.0)).unwrap();
+    }
+    writeln!(
+        text,
+        "  C_X without the source: {:.3} pF from the ac, {:.3} pF from the formula; source {:.3} pF",
+        check.cx_simulated * 1e12,
+        check.cx_formula * 1e12,
+        check.cx_source * 1e12
+    )
+    .unwrap();
+    writeln!(
+        text,
+        "  (2.1) per core with the op's gm and that C_X: {:.4} uH against {:.4} uH, {:+.2} % (limit +-{} %)",
+        check.inductance * 1e6,
+        check.target * 1e6,
+        100.0 * check.error(),
+        100.0 * INDUCTANCE_TOLERANCE
+    )
+    .unwrap();
+    text
+}

@@ -1,0 +1,176 @@
+// ---------------------------------------------------------------------------
+// limits.rs    locked corners and specification rows for the solver
+// ---------------------------------------------------------------------------
+
+use std::path::Path;
+
+use toml::Value;
+
+use crate::characterize::table::PassiveCorner;
+use crate::sizes::{read_text, InputError};
+
+/// One place where the block must hold its limits.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp_c: i32,
+    pub res: PassiveCorner,
+    pub cap: PassiveCorner,
+}
+
+impl Corner {
+    /// The same corner at another temperature, as the rows' `at` lists ask.
+    pub fn at_temp(&self, temp_c: i32) -> Corner {
+        Corner { temp_c, ..self.clone() }
+    }
+
+    pub fn label(&self) -> String {
+        format!("{} {} C {} V", self.name, self.temp_c, self.vdd)
+    }
+}
+
+/// What the solver takes from the specification, in SI units.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Limits {
+    pub corners: Vec<Corner>,
+    /// Temperatures of the inductor rows, at every corner.
+    pub temps_c: Vec<i32>,
+    pub inductance_min: f64,
+    pub inductance_max: f64,
+    pub phase_min_deg: f64,
+    pub supply_max: f64,
+    pub supply_vdd: f64,
+    pub supply_temps_c: Vec<i32>,
+}
+
+impl Limits {
+    pub fn read(path: &Path) -> Result<Limits, InputError> {
+        let text = read_text(path, "limits")?;
+        Limits::parse(&text).map_err(|message| InputError { path: path.to_path_buf(), line: None, message })
+    }
+
+    pub fn parse(text: &str) -> Result<Limits, String> {
+        let root: Value = toml::from_str(text).map_err(|error| error.message().to_string())?;
+        let tables = |key: &str| -> Vec<Value> { root.get(key).and_then(Value::as_array).cloned().unwrap_or_default() };
+
+        let mut corners = Vec::new();
+        for entry in tables("corner") {
+            let name = text_of(&entry, "name")?;
+            let passive = |key: &str| -> Result<PassiveCorner, String> {
+                match entry.get(key) {
+                    None => Ok(PassiveCorner::Typical),
+                    Some(value) => value
+                        .as_str()
+                        .and_then(PassiveCorner::from_name)
+                        .ok_or_else(|| format!("corner {name}: {key} must be \"high\" or \"low\"")),
+                }
+            };
+            corners.push(Corner {
+                process: text_of(&entry, "process")?,
+                vdd: number_of(&entry, "vdd").map_err(|error| format!("corner {name}: {error}"))?,
+                temp_c: number_of(&entry, "temp").map_err(|error| format!("corner {name}: {error}"))? as i32,
+                res: passive("res")?,
+                cap: passive("cap")?,
+                name,
+            });
+        }
+        if corners.is_empty() {
+            return Err("the limits name no corner".into());
+        }
+
+        let specs = tables("spec");
+        let row = |name: &str| -> Result<&Value, String> {
+            specs
+                .iter()
+                .find(|spec| spec.get("name").and_then(Value::as_str) == Some(name))
+                .ok_or_else(|| format!("the limits have no row {name}"))
+        };
+        let temps = |spec: &Value, name: &str| -> Result<Vec<i32>, String> {
+            let list = spec
+                .get("at")
+                .and_then(|at| at.get("temp"))
+                .and_then(Value::as_array)
+                .ok_or_else(|| format!("row {name} lists no temperatures"))?;
+            list.iter().map(|t| t.as_integer().map(|t| t as i32).ok_or_else(|| format!("row {name}: a temperature is not whole"))).collect()
+        };
+
+        let inductance = row("inductance_5mhz")?;
+        let phase = row("phase_1_10mhz")?;
+        let supply = row("supply_current")?;
+        expect_unit(inductance, "uH")?;
+        expect_unit(phase, "deg")?;
+        expect_unit(supply, "uA")?;
+        let supply_vdd = supply
+            .get("at")
+            .and_then(|at| at.get("vdd"))
+            .and_then(Value::as_float)
+            .ok_or_else(|| "row supply_current names no vdd".to_string())?;
+
+        Ok(Limits {
+            temps_c: temps(inductance, "inductance_5mhz")?,
+            inductance_min: number_of(inductance, "min")? * 1e-6,
+            inductance_max: number_of(inductance, "max")? * 1e-6,
+            phase_min_deg: number_of(phase, "min")?,
+            supply_max: number_of(supply, "max")? * 1e-6,
+            supply_vdd,
+            supply_temps_c: temps(supply, "supply_current")?,
+            corners,
+        })
+    }
+
+    /// Every locked corner at every temperature of the inductor rows.
+    pub fn points(&self) -> Vec<Corner> {
+        self.corners.iter().flat_map(|corner| self.temps_c.iter().map(|t| corner.at_temp(*t))).collect()
+    }
+}
+
+fn text_of(entry: &Value, key: &str) -> Result<String, String> {
+    entry.get(key).and_then(Value::as_str).map(String::from).ok_or_else(|| format!("an entry has no text '{key}'"))
+}
+
+fn number_of(entry: &Value, key: &str) -> Result<f64, String> {
+    match entry.get(key) {
+        Some(Value::Integer(value)) => Ok(*value as f64),
+        Some(Value::Float(value)) => Ok(*value),
+        _ => Err(format!("'{key}' is missing or not a number")),
+    }
+}
+
+fn expect_unit(spec: &Value, unit: &str) -> Result<(), String> {
+    let name = spec.get("name").and_then(Value::as_str).unwrap_or("?");
+    match spec.get("unit").and_then(Value::as_str) {
+        Some(found) if found == unit => Ok(()),
+        found => Err(format!("row {name} is in {found:?}, and the solver reads it in {unit}")),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LOCKED: &str = include_str!("../../signoff/spoolsizer.limits.toml");
+
+    #[test]
+    fn the_locked_limits_are_read() {
+        let limits = Limits::parse(LOCKED).unwrap();
+        assert_eq!(limits.corners.len(), 5);
+        let cold = limits.corners.iter().find(|corner| corner.name == "ss_cold").unwrap();
+        assert_eq!((cold.vdd, cold.temp_c, cold.res, cold.cap), (1.71, -40, PassiveCorner::High, PassiveCorner::High));
+        assert_eq!(limits.temps_c, vec![-40, 27, 125]);
+        assert!((limits.supply_max - 500e-6).abs() < 1e-12);
+        assert!((limits.inductance_min - 6.5e-6).abs() < 1e-15);
+        assert_eq!(limits.phase_min_deg, 45.0);
+        assert_eq!(limits.points().len(), 15);
+    }
+
+    #[test]
+    fn a_missing_row_or_unit_fails() {
+        let without = LOCKED.replace("name   = \"supply_current\"", "name   = \"supply\"");
+        assert!(Limits::parse(&without).unwrap_err().contains("supply_current"));
+        let milliamps = LOCKED.replace("unit   = \"uA\"", "unit   = \"mA\"");
+        assert!(Limits::parse(&milliamps).is_err());
+        assert!(Limits::parse("kind = = 1").is_err());
+    }
+}
