@@ -44,10 +44,13 @@ it in this project. Where nothing covers a finding yet, the row of
      - Level shift of 0.3 to 0.5 V so that Vds1 >= 0.3 V at every corner, L1
        near 2 um, gX budget against the low capacitor corner, gds taken at
        each device's own Vds.
-     - L1 = 2 um in ``sizing/inductor_core.toml``. The Vds1 limit and the gX
-       budget are not covered yet, because the sizing solver that holds
-       them is not built; the phase row ``spoolsizer:spec:phase_1_10mhz*``
-       is open.
+     - The sizing solver reads gds at each device's own Vds from the
+       tables, holds Vds1 >= 0.3 V at every locked corner and crossing
+       (least 0.324 V, at ff_hot and -40 C), and judges the phase with C at
+       its low corner (least 49.7 degrees in its model). Its unit tests put
+       0.299 V and 0.301 V on either side of the limit. The solver chose
+       L1 = 4 um. The phase row of the block,
+       ``spoolsizer:spec:phase_1_10mhz*``, is open.
    * - R3
      - A beta multiplier without start-up passes every bench that starts from
        an operating point, yet a VDD ramp leaves it at 4.7 pA.
@@ -85,7 +88,11 @@ it in this project. Where nothing covers a finding yet, the row of
      - low
      - Resistor values and TCs read from both libraries during
        characterisation, a study run with the ngspice library.
-     - Not covered yet. The characterisation tables are not built, and the
+     - ``spoolsizer characterize`` records every bias resistor in both
+       libraries over temperature and corners. Its run of 2026-12-24 gave
+       res_xhigh_po_0p35 -3 ppm/K in the combined library and -1371 ppm/K
+       in libs.tech/ngspice, and res_generic_nd +1442 and +1445 ppm/K,
+       somewhat below the review's figures of -1455 and +1424 ppm/K. The
        study is open as ``review:study:resistor_tc``, whose reason starts
        with 'tool:' because ngspice 45 drops the TC that the combined
        library declares on the resistor's body.
@@ -132,7 +139,11 @@ it in this project. Where nothing covers a finding yet, the row of
      - low
      - fs at -40 C and 1.71 V joins the crossings, and sources and sinks
        stay saturated at a Vds of 0.18 V.
-     - Not covered yet (``brief:cell:constant_gm_bias``,
+     - The sizing solver judges the stack at fs, -40 C and 1.71 V among
+       its crossings, where it is least (0.196 V to each side against
+       0.18 V), and sizes the PMOS source on X for 2 ID / gm within 0.9 of
+       0.18 V at every corner. The sources and sinks of the block are not
+       built yet (``brief:cell:constant_gm_bias``,
        ``brief:cell:active_inductor`` and
        ``brief:study:corner_crossings``).
 

@@ -111,12 +111,13 @@ the substrate is the body terminal of Rz.
 4 Sizes
 =======
 
-The sizes are read from ``sizing/inductor_core.toml``. They are starting
-values for C = 2 pF, gm near 0.89 mS at 45 uA, L1 near 2 um and Rz of 0.5 to
-1 kOhm, and will be replaced by the sizing solver's. No single device may be
-larger than the block's area limit of 30000 um2, and a size off the grid,
-below a rule or past that limit is refused with its file and line. The
-following table lists them.
+The sizes are read from ``sizing/inductor_core.toml``, which ``spoolsizer
+size`` writes for the block's target of 10 uH with C = 2 pF and a band of 1
+to 10 MHz. The solver, its margins and its check against ngspice are
+described in the sizing datasheet. No single device may be larger than the
+block's area limit of 30000 um2, and a size off the grid, below a rule or
+past that limit is refused with its file and line. The following table
+lists the sizes.
 
 .. list-table::
    :header-rows: 1
@@ -126,25 +127,29 @@ following table lists them.
      - L (um)
      - fingers
    * - M1
-     - 192
-     - 2
-     - 16
+     - 216
+     - 4
+     - 18
    * - M2
-     - 96
+     - 240
      - 1
-     - 8
+     - 20
    * - M3
-     - 96
+     - 240
      - 1
-     - 8
+     - 20
    * - C1
-     - 31.5
-     - 31.5
+     - 31.475
+     - 31.475
      -
    * - RZ
      - 1.41
      - 2
      -
+
+Rz stays at the 0.74 kOhm of finding R1. It is to be designed together
+with the level shifter of ``active_inductor``, and is not sized by the
+solver.
 
 The values of the two passives at tt and 27 C are given in the following
 table. Each was simulated with ``make passives`` (ngspice 45, combined
@@ -158,8 +163,8 @@ the model parameters.
      - simulated
      - hand calculation
    * - C1
-     - 2.003 pF
-     - 2 fF/um2 x (31.5 + 0.15 um)^2 = 2.003 pF
+     - 2.000 pF
+     - 2 fF/um2 x (31.475 + 0.15 um)^2 = 2.000 pF
    * - Rz, slope over length
      - 230.3 ohm/um
      - 319.8 ohm/sq / 1.41 um = 226.8 ohm/um
