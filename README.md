@@ -28,6 +28,7 @@ The following tools are used where the machine keeps them.
 |---|---|
 | `signoff` | the project's sign-off: DRC in Magic and KLayout, LVS in Netgen, extraction, LEF, specification rows and the check that committed views equal fresh ones |
 | Rust 1.95 with cargo | builds the tool |
+| ngspice 45 | the characterisation sweeps, the sizing's check and the benches |
 | OpenROAD | reads the LEF in one test |
 | sky130A under `$PDK_ROOT` | rule values, layer numbers and device models |
 
