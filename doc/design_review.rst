@@ -46,8 +46,8 @@ it in this project. Where nothing covers a finding yet, the row of
        each device's own Vds.
      - The sizing solver reads gds at each device's own Vds from the
        tables, holds Vds1 >= 0.3 V at every locked corner and crossing
-       (least 0.324 V, at ff_hot and -40 C), and judges the phase with C at
-       its low corner (least 49.7 degrees in its model). Its unit tests put
+       (least 0.331 V, at ff_hot and -40 C), and judges the phase with C at
+       its low corner (least 48.8 degrees in its model). Its unit tests put
        0.299 V and 0.301 V on either side of the limit. The solver chose
        L1 = 4 um. The phase row of the block,
        ``spoolsizer:spec:phase_1_10mhz*``, is open.

@@ -127,17 +127,17 @@ lists the sizes.
      - L (um)
      - fingers
    * - M1
-     - 216
+     - 192
      - 4
-     - 18
+     - 16
    * - M2
-     - 240
+     - 288
      - 1
-     - 20
+     - 24
    * - M3
-     - 240
+     - 288
      - 1
-     - 20
+     - 24
    * - C1
      - 31.475
      - 31.475

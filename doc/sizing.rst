@@ -39,9 +39,9 @@ Each choice is judged by its least margin relative to its limit, leaving
 out the two margins that are met by construction (the solved inductance
 and the source's saturation), and the largest least margin wins.
 
-The tables miss part of C_X. The formula counts Cgd1, Cgd2 and the gate
-of M2 to Y as Y follows X, but the drain junctions and the way Y moves are
-only in a simulation. After each solve the sized core is therefore
+The tables miss part of C_X. The formula counts Cgd1 and Cgd2 with their
+overlaps and the gate of M2 to Y as Y follows X, but the drain junctions
+and the finer motion of Y are only in a simulation. After each solve the sized core is therefore
 simulated in ngspice at the design point with ideal bench bias (the branch
 currents into X and V1, the level shift as a voltage source, Y held
 through 1 H and V2 held at ac by 1 F). C_X is read back from Im(Z) / w at
@@ -119,36 +119,36 @@ following table gives the sizes and the design point at tt, 27 C and 1.8 V.
      - gm/ID (1/V)
      - Vds (V)
    * - M1
-     - 216 / 4
-     - 18
-     - 54.18
-     - 0.9516
-     - 17.57
-     - 0.454
+     - 192 / 4
+     - 16
+     - 56.44
+     - 0.9526
+     - 16.88
+     - 0.464
    * - M2
-     - 240 / 1
-     - 20
-     - 54.18
-     - 1.1677
-     - 21.55
-     - 0.573
+     - 288 / 1
+     - 24
+     - 56.44
+     - 1.2314
+     - 21.82
+     - 0.567
    * - M3
-     - 240 / 1
-     - 20
-     - 54.18
-     - 1.1592
-     - 21.40
-     - 1.190
+     - 288 / 1
+     - 24
+     - 56.44
+     - 1.2218
+     - 21.65
+     - 1.192
    * - PMOS source on X
-     - 552 / 2
-     - 46
-     - 54.18
+     - 576 / 2
+     - 48
+     - 56.44
      -
      -
-     - 0.468
+     - 0.466
 
-The level shift is 0.45 V and the capacitor is 31.475 um square. C_X is
-0.768 pF, of which 0.197 pF was found by the simulation beyond the tables'
+The level shift is 0.46 V and the capacitor is 31.475 um square. C_X is
+0.921 pF, of which 0.051 pF was found by the simulation beyond the tables'
 formula. The following table gives the margins that the same run printed,
 each at its worst corner.
 
@@ -161,50 +161,50 @@ each at its worst corner.
      - margin
      - at
    * - inductance_low
-     - 9.01 uH
+     - 9.04 uH
      - 6.5 uH
-     - +38.7 %
-     - ff_hot, -40 C
+     - +39.1 %
+     - ss with passives low, -40 C
    * - inductance_high
-     - 11.57 uH
+     - 11.54 uH
      - 13.5 uH
-     - +14.3 %
+     - +14.5 %
      - ss_cold, 125 C
    * - phase
-     - 49.65 degrees
+     - 48.84 degrees
      - 45 degrees
-     - +10.3 %
+     - +8.5 %
      - ss_cold, 125 C
    * - vds1
-     - 0.324 V
+     - 0.331 V
      - 0.3 V
-     - +8.0 %
+     - +10.3 %
      - ff_hot, -40 C
    * - stack_room
      - 0.196 V
      - 0.18 V
-     - +9.1 %
+     - +8.7 %
      - fs, -40 C, 1.71 V
    * - x_room
-     - 0.220 V
+     - 0.214 V
      - 0.18 V
-     - +22.2 %
+     - +19.0 %
      - ss_cold, 125 C
    * - source_vdsat
-     - 0.161 V
+     - 0.162 V
      - 0.18 V
      - +10.3 %
      - ss_cold, 125 C
    * - supply_current
-     - 379.0 uA
+     - 391.3 uA
      - 500 uA
-     - +24.2 %
+     - +21.7 %
      - ss, 125 C
 
 The ngspice check of the same run gave gm1, gm2 and gm3 within 0.12 % of
-the tables and C_X of 0.762 pF from the ac against 0.565 pF from the
-formula. Equation (2.1) with the op's gm values and that C_X gave
-4.991 uH per core, 0.18 % below 5 uH. The figures of the block itself
+the tables and C_X of 0.872 pF from the ac against 0.821 pF from the
+formula, without the source's 0.049 pF. Equation (2.1) with the op's gm
+values and that C_X gave 4.992 uH per core, 0.16 % below 5 uH. The figures of the block itself
 (inductance, phase and Q over corners) come from the benches of
 ``active_inductor``, which is not built yet.
 
@@ -214,8 +214,12 @@ formula. Equation (2.1) with the op's gm values and that C_X gave
 ``spoolsizer characterize`` (``make tables``) sweeps nfet_01v8 and
 pfet_01v8 of the combined library, one 12 um finger with source on body,
 at tt, ss, ff, sf and fs and at -40, 27 and 125 C. Each table holds id, gm,
-gds, cgg, cgs and cgd as magnitudes for L = 0.5, 1, 2 and 4 um, Vds from
-0.05 to 1.5 V in 50 mV steps and Vgs from 0 to 1.8 V in 10 mV steps. The
+gds, cgg, cgs and cgd as magnitudes, the capacitances with the overlaps
+that BSIM4 reports apart. The tests hold the committed table's cgg within
+2 % of the gate current of an ac source at L = 1 um, Vgs = 0.6 V and
+Vds = 0.5 V, and its gm and gds within 2 % of an op there. The tables cover
+L = 0.5, 1, 2 and 4 um, Vds from 0.05 to 1.5 V in 50 mV steps and Vgs from
+0 to 1.8 V in 10 mV steps. The
 same command records res_xhigh_po and res_high_po at each of their five
 widths and L = 10 um, res_generic_nd at W = 1 um and L = 10 um, and
 cap_mim_m3_1 at 31.5 um square, at the passive corners typical, high and

@@ -72,7 +72,7 @@ fn an_operating_point_agrees_with_the_committed_table() {
     let deck = format!(
         "* op_check    one operating point of the committed table\n\
          .lib {} tt\n\
-         Vg g 0 dc {VGS}\n\
+         Vg g 0 dc {VGS} ac 1\n\
          Vd d 0 dc {VDS}\n\
          xl0 d g 0 0 sky130_fd_pr__nfet_01v8 l={LENGTH_UM} w=12 nf=1\n\
          .control\n\
@@ -80,15 +80,18 @@ fn an_operating_point_agrees_with_the_committed_table() {
          set wr_singlescale\n\
          set wr_vecnames\n\
          option temp=27\n\
-         save {vectors}\n\
+         save {vectors} i(vg)\n\
          op\n\
          wrdata op.data {vectors}\n\
+         ac lin 1 1meg 1meg\n\
+         let gate = -imag(i(vg)) / (2 * pi * real(frequency))\n\
+         wrdata ac.data gate\n\
          .endc\n\
          .end\n",
         library.display()
     );
     let folder = fresh_folder("characterize/op_check");
-    let run = Run { name: "op_check".into(), folder: folder.clone(), deck, outputs: vec!["op.data".into()] };
+    let run = Run { name: "op_check".into(), folder: folder.clone(), deck, outputs: vec!["op.data".into(), "ac.data".into()] };
     ngspice::run_all(&[run], 1).unwrap();
 
     // an op plot takes its first saved node as the scale
@@ -98,7 +101,10 @@ fn an_operating_point_agrees_with_the_committed_table() {
 
     let table = committed();
     let point = table.point(table.length_index(LENGTH_UM).unwrap(), VDS, VGS).unwrap();
-    for (name, simulated, tabled) in [("id", id, point.id), ("gm", gm, point.gm), ("gds", gds, point.gds)] {
+    // the gate capacitance that an ac source sees, overlaps included
+    let ac = ngspice::read_wrdata(&folder.join("ac.data"), &["frequency", "gate"]).unwrap();
+    let cgg = ac[0][1];
+    for (name, simulated, tabled) in [("id", id, point.id), ("gm", gm, point.gm), ("gds", gds, point.gds), ("cgg", cgg, point.cgg)] {
         assert!((simulated / tabled - 1.0).abs() < 0.02, "{name}: op gives {simulated:e}, the table {tabled:e}");
     }
 }

@@ -93,7 +93,7 @@ fn a_garbled_table_is_refused_at_its_line() {
     let text = text.replace("temp_c          27", "temp_c          -40").replacen("e-", "x-", 1);
     std::fs::write(tables.join("nfet_01v8_tt_-40c.table"), text).unwrap();
     let output = size(&folder, &["--tables", tables.to_str().unwrap()]);
-    refused(&output, &folder, "nfet_01v8_tt_-40c.table:10:");
+    refused(&output, &folder, "nfet_01v8_tt_-40c.table:11:");
 }
 
 #[test]

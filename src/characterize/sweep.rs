@@ -10,12 +10,15 @@ use super::{Device, Sweep};
 use crate::ngspice::{self, Run};
 use crate::sizes::InputError;
 
-/// Quantities saved for every instance, in table order.
-pub const QUANTITIES: [&str; 6] = ["id", "gm", "gds", "cgg", "cgs", "cgd"];
+/// Quantities saved for every instance, in table order, then the overlap
+/// capacitances. BSIM4 as ngspice reports it leaves the overlaps out of
+/// cgg, cgs and cgd, so the table adds them: a gate capacitance in the
+/// table is what an ac source on the gate sees.
+pub const QUANTITIES: [&str; 9] = ["id", "gm", "gds", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo"];
 
 /// The sign that ngspice reports each quantity with, for either polarity.
 /// BSIM4 gives cgs and cgd as dQg/dVs and dQg/dVd, which are negative.
-const REPORTED_SIGN: [f64; 6] = [1.0, 1.0, 1.0, 1.0, -1.0, -1.0];
+const REPORTED_SIGN: [f64; 9] = [1.0, 1.0, 1.0, 1.0, -1.0, -1.0, 1.0, 1.0, 1.0];
 
 /// In saturation BSIM4 gives a cgd near zero that can change sign. At
 /// L = 0.5 um ngspice 45 reaches 0.26 % of cgg (pfet, ff, -40 C). A cgd of
@@ -141,12 +144,13 @@ impl FetSweep {
         let mut points = Vec::with_capacity(self.lengths_um.len() * expected);
         for instance in 0..self.lengths_um.len() {
             for (k, row) in rows.iter().enumerate() {
-                let reported = &row[3 + 6 * instance..3 + 6 * (instance + 1)];
-                let mut value = [0.0; 6];
-                for q in 0..QUANTITIES.len() {
+                let count = QUANTITIES.len();
+                let reported = &row[3 + count * instance..3 + count * (instance + 1)];
+                let mut value = [0.0; QUANTITIES.len()];
+                for q in 0..count {
                     value[q] = reported[q] * REPORTED_SIGN[q];
                 }
-                for q in 0..QUANTITIES.len() {
+                for q in 0..count {
                     let noise = QUANTITIES[q] == "cgd" && -value[q] <= CGD_SIGN_NOISE * value[3];
                     if value[q] < 0.0 && !noise {
                         let vector = self.vector(instance, QUANTITIES[q]);
@@ -154,7 +158,8 @@ impl FetSweep {
                     }
                     value[q] = value[q].abs();
                 }
-                points.push(Point { id: value[0], gm: value[1], gds: value[2], cgg: value[3], cgs: value[4], cgd: value[5] });
+                let [id, gm, gds, cgg, cgs, cgd, cgso, cgdo, cgbo] = value;
+                points.push(Point { id, gm, gds, cgg: cgg + cgso + cgdo + cgbo, cgs: cgs + cgso, cgd: cgd + cgdo });
             }
         }
 

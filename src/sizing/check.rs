@@ -14,9 +14,20 @@ pub const OP_OUTPUT: &str = "op.txt";
 pub const AC_OUTPUT: &str = "ac.txt";
 
 /// Vectors the op writes, in order: gm of M1, M2 and M3, then the
-/// capacitances that the tables' device capacitance on X is built from.
-const QUANTITIES: [(&str, &str); 6] =
-    [("xm1", "gm"), ("xm2", "gm"), ("xm3", "gm"), ("xm1", "cgd"), ("xm2", "cgd"), ("xm2", "cgg")];
+/// capacitances that the tables' device capacitance on X is built from,
+/// with the overlaps that BSIM4 reports apart.
+const QUANTITIES: [(&str, &str); 10] = [
+    ("xm1", "gm"),
+    ("xm2", "gm"),
+    ("xm3", "gm"),
+    ("xm1", "cgd"),
+    ("xm1", "cgdo"),
+    ("xm2", "cgd"),
+    ("xm2", "cgdo"),
+    ("xm2", "cgg"),
+    ("xm2", "cgso"),
+    ("xm2", "cgbo"),
+];
 
 fn vector(device: &str, quantity: &str) -> String {
     format!("@m.xcore.{device}.msky130_fd_pr__nfet_01v8[{quantity}]")
@@ -95,7 +106,7 @@ impl OpCheck {
 /// Judges the op's values and the ac inductance of the core without its
 /// PMOS source.
 pub fn judge(sizing: &Sizing, values: &[f64], ac_inductance: f64) -> Result<OpCheck, String> {
-    let [gm1, gm2, gm3, cgd1, cgd2, cgg2] = values else {
+    let [gm1, gm2, gm3, cgd1, cgdo1, cgd2, cgdo2, cgg2, cgso2, cgbo2] = values else {
         return Err(format!("the op gave {} values, and {} are read", values.len(), QUANTITIES.len()));
     };
     let gm = [*gm1, *gm2, *gm3];
@@ -105,7 +116,9 @@ pub fn judge(sizing: &Sizing, values: &[f64], ac_inductance: f64) -> Result<OpCh
     if !(ac_inductance > 0.0) {
         return Err(format!("the ac gave an inductance of {ac_inductance:e} H, which is not positive"));
     }
-    let (cgd1, cgd2, cgg2) = (cgd1.abs(), cgd2.abs(), cgg2.abs());
+    let cgd1 = cgd1.abs() + cgdo1;
+    let cgd2 = cgd2.abs() + cgdo2;
+    let cgg2 = cgg2.abs() + cgso2 + cgdo2 + cgbo2;
     let law = (gm2 + gm3) / (gm1 * gm2 * gm3);
     let cx_formula = cgd1 + cgd2 + (cgg2 - cgd2).max(0.0) * gm3 / (gm2 + gm3);
     let cx_simulated = ac_inductance / law - sizing.target.capacitance;

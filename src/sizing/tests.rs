@@ -289,7 +289,7 @@ fn op_values(sizing: &Sizing, ratio: f64) -> (Vec<f64>, f64) {
     let (gm1, gm2, gm3) = (0.9e-3, 1.1e-3, 1.1e-3);
     let law = (gm2 + gm3) / (gm1 * gm2 * gm3);
     let ac = ratio * sizing.target.core_inductance() - sizing.design.bias.source.cgd * law;
-    (vec![gm1, gm2, gm3, -2e-14, -5e-14, 4e-13], ac)
+    (vec![gm1, gm2, gm3, -2e-14, 5e-14, -5e-14, 5e-14, 4e-13, 5e-14, 0.0], ac)
 }
 
 #[test]
@@ -307,7 +307,7 @@ fn the_check_holds_the_law_within_one_percent() {
 fn a_short_or_impossible_op_fails() {
     let sizing = sized();
     let (values, ac) = op_values(&sizing, 1.0);
-    assert!(check::judge(&sizing, &values[..5], ac).is_err());
+    assert!(check::judge(&sizing, &values[..9], ac).is_err());
     let mut dead = values.clone();
     dead[1] = 0.0;
     assert!(check::judge(&sizing, &dead, ac).is_err());
@@ -321,14 +321,24 @@ fn garbled_or_missing_outputs_fail() {
     std::fs::create_dir_all(&folder).unwrap();
     assert!(check::read(&folder).is_err());
 
-    let names: Vec<String> = ["xm1", "xm2", "xm3"].iter().map(|d| format!("@m.xcore.{d}.msky130_fd_pr__nfet_01v8[gm]")).chain(
-        [("xm1", "cgd"), ("xm2", "cgd"), ("xm2", "cgg")].iter().map(|(d, q)| format!("@m.xcore.{d}.msky130_fd_pr__nfet_01v8[{q}]")),
-    ).collect();
-    let op = format!(" v1 {}\n 1.2 9e-4 1.1e-3 1.1e-3 -2e-14 -5e-14 4e-13\n", names.join(" "));
+    let quantities = [
+        ("xm1", "gm"),
+        ("xm2", "gm"),
+        ("xm3", "gm"),
+        ("xm1", "cgd"),
+        ("xm1", "cgdo"),
+        ("xm2", "cgd"),
+        ("xm2", "cgdo"),
+        ("xm2", "cgg"),
+        ("xm2", "cgso"),
+        ("xm2", "cgbo"),
+    ];
+    let names: Vec<String> = quantities.iter().map(|(d, q)| format!("@m.xcore.{d}.msky130_fd_pr__nfet_01v8[{q}]")).collect();
+    let op = format!(" v1 {}\n 1.2 9e-4 1.1e-3 1.1e-3 -2e-14 5e-14 -5e-14 5e-14 4e-13 5e-14 0\n", names.join(" "));
     std::fs::write(folder.join(check::OP_OUTPUT), &op).unwrap();
     std::fs::write(folder.join(check::AC_OUTPUT), " frequency inductance\n 1e6 5.1e-6\n").unwrap();
     let (values, ac) = check::read(&folder).unwrap();
-    assert_eq!(values.len(), 6);
+    assert_eq!(values.len(), 10);
     assert_eq!(ac, 5.1e-6);
 
     std::fs::write(folder.join(check::AC_OUTPUT), " frequency inductance\n 1e6 5.1e-6\n 2e6 5.2e-6\n").unwrap();
