@@ -15,7 +15,7 @@ TARGET     := --inductance 10u --capacitance 2p --band 1meg,10meg
 TABLES     := build/tables/passives.table
 SOURCES    := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: tables sizing views test signoff passives clean
+.PHONY: tables sizing views model-check test signoff passives clean
 
 $(SPOOLSIZER): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -34,13 +34,19 @@ $(TABLES): $(SPOOLSIZER)
 sizing: $(TABLES)
 	$(SPOOLSIZER) size $(TARGET)
 
+# predicted impedance and poles of the sized core against ngspice, at tt,
+# ss_cold and ff_hot; a miss passes only while its row is pending
+model-check: $(SPOOLSIZER)
+	$(SPOOLSIZER) predict --corners tt,ss_cold,ff_hot --pending signoff/pending
+
 # unit tests, fresh tables and sizes and views beside the committed ones,
-# then sign-off whole
+# the model check, then sign-off whole
 test: $(SPOOLSIZER)
 	$(CARGO) test --release --locked
 	rm -rf build/tables build/sizing
 	$(MAKE) tables
 	$(SPOOLSIZER) size $(TARGET) --out build/sizing
+	$(MAKE) model-check
 	$(MAKE) signoff
 
 signoff: $(SPOOLSIZER)

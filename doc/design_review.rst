@@ -31,9 +31,15 @@ it in this project. Where nothing covers a finding yet, the row of
        rows stability_port and stability_ladder, fault
        series_resistor_removed.
      - Rz is in ``inductor_core`` and LVS of ``signoff run`` holds the layout
-       to it. The pole check, the kick rows and the fault are not covered
-       yet (``review:check:stability_poles``,
-       ``spoolsizer:spec:stability_port*``,
+       to it. The pole check of ``make model-check`` runs on the core with
+       bench bias and finds a right-half-plane pair near 30 to 43 MHz at
+       tt, ss_cold and ff_hot with Rz = 0.74 kOhm and V1 driven by a current
+       source. A one-off transient of the tt bench with a 1 uA, 5 ns kick
+       into V1 (2026-12-24, not kept in the project) left V1 swinging
+       between 1.18 and 1.65 V after 1.2 us. The check's study puts the pair in the left half plane with Rz
+       near four times that value. The miss is listed as
+       ``review:check:stability_poles``. The kick rows and the fault are not
+       covered yet (``spoolsizer:spec:stability_port*``,
        ``spoolsizer:spec:stability_ladder*`` and
        ``review:fault:series_resistor_removed``).
    * - R2

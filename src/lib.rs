@@ -6,6 +6,7 @@ pub mod cell;
 pub mod characterize;
 pub mod device;
 pub mod geom;
+pub mod model;
 pub mod ngspice;
 pub mod pdk;
 pub mod sizes;

@@ -9,6 +9,7 @@ use clap::{Parser, Subcommand};
 
 use spoolsizer::cell::{Cell, InductorCore};
 use spoolsizer::characterize::{self, Arguments as Characterize};
+use spoolsizer::model::command::{self as model, Arguments as Predict};
 use spoolsizer::sizing::command::{self as sizing, Arguments as Size};
 use spoolsizer::view::Views;
 
@@ -38,6 +39,9 @@ enum Command {
 
     /// Sizes the inductor core for a target and writes its sizing file
     Size(Size),
+
+    /// Predicts the core's impedance and poles and compares them with ngspice
+    Predict(Predict),
 }
 
 fn views(sizing: &Path, out: &Path) -> Result<(), String> {
@@ -66,6 +70,7 @@ fn main() -> ExitCode {
         Command::Views { sizing, out } => views(&sizing, &out),
         Command::Characterize(arguments) => characterize::characterize(&arguments, &command_line()),
         Command::Size(arguments) => sizing::size(&arguments),
+        Command::Predict(arguments) => model::predict(&arguments),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

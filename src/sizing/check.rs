@@ -5,8 +5,9 @@
 use std::fmt::Write as _;
 use std::path::Path;
 
-use crate::cell::{Cell, InductorCore};
+use crate::cell::InductorCore;
 use crate::characterize::{library_path, Library};
+use crate::model::bench::{self, BenchBias};
 use crate::ngspice::{self, Run};
 use crate::sizing::{Sizing, INDUCTANCE_TOLERANCE};
 
@@ -37,37 +38,26 @@ fn vectors() -> Vec<String> {
     QUANTITIES.iter().map(|(device, quantity)| vector(device, quantity)).collect()
 }
 
-/// The core as drawn, biased at the solved point by ideal bench sources:
-/// its branch currents into X and V1, the level shift as a voltage source
-/// from X to G2, and Y held where the solver placed it. Y is held through
-/// 1 H and V2 is held at ac by 1 F, so that at the band's low edge Y swings
-/// freely and Im(V1) / w of a 1 A ac current is the core's inductance.
+/// The solved point as bench bias of the core.
+pub fn bench_bias(sizing: &Sizing) -> BenchBias {
+    BenchBias {
+        vdd: sizing.design.corner.vdd,
+        m1: sizing.currents.m1,
+        m3: sizing.currents.m3,
+        m_current: sizing.target.m_current,
+        level_shift: sizing.level_shift,
+        vy: sizing.design.bias.vy,
+    }
+}
+
+/// The core with ideal bench bias at the solved point: the op's values,
+/// then Im(Z) / w at the band's lower edge.
 pub fn deck(core: &InductorCore, sizing: &Sizing, library: &Path) -> String {
     let design = &sizing.design;
-    let mut deck = String::new();
-    writeln!(deck, "* sized inductor_core at its design point").unwrap();
-    writeln!(deck, ".lib {} {}", library.display(), design.corner.process).unwrap();
-    deck.push_str(&core.spice());
-    writeln!(deck, "Vdd   vdd 0  {}", design.corner.vdd).unwrap();
-    writeln!(deck, "Vy    yd  0  {:.6}", design.bias.vy).unwrap();
-    writeln!(deck, "Ly    yd  y  1").unwrap();
-    writeln!(deck, "Cm    v2  0  1").unwrap();
-    writeln!(deck, "I1    vdd x  {:.6e}", sizing.currents.m1).unwrap();
-    writeln!(deck, "I3    vdd v1 {:.6e}", sizing.currents.m3).unwrap();
-    if sizing.target.m_current > 0.0 {
-        writeln!(deck, "Im    vdd v2 {:.6e}", sizing.target.m_current).unwrap();
-    }
-    writeln!(deck, "Iac   0   v1 dc 0 ac 1").unwrap();
-    writeln!(deck, "Vsh   x   g2 {:.6}", sizing.level_shift).unwrap();
-    writeln!(deck, "Xcore v1 v2 x g2 y vdd 0 inductor_core").unwrap();
+    let mut deck = bench::netlist(core, &bench_bias(sizing), library, &design.corner.process);
     let vectors = vectors();
     writeln!(deck, ".save v(v1) {}", vectors.join(" ")).unwrap();
-    writeln!(deck, ".control").unwrap();
-    writeln!(deck, "set num_threads=1").unwrap();
-    writeln!(deck, "set wr_singlescale").unwrap();
-    writeln!(deck, "set wr_vecnames").unwrap();
-    writeln!(deck, "option numdgt=7").unwrap();
-    writeln!(deck, "option temp={}", design.corner.temp_c).unwrap();
+    deck.push_str(&bench::control_start(design.corner.temp_c));
     writeln!(deck, "op").unwrap();
     writeln!(deck, "wrdata {OP_OUTPUT} {}", vectors.join(" ")).unwrap();
     writeln!(deck, "ac lin 1 {0:e} {0:e}", sizing.target.band.0).unwrap();

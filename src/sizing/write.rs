@@ -70,6 +70,7 @@ pub fn sizing_file(sizing: &Sizing, capacitor_side_um: f64, x_capacitance_extra:
         ("cx_beyond_tables_pf", format!("{:.4}", x_capacitance_extra * 1e12)),
         ("gx_us", format!("{:.4}", small.gx * 1e6)),
         ("vds1_v", format!("{:.4}", bias.vds1)),
+        ("y_v", format!("{:.4}", bias.vy)),
         ("source_x_width_um", format!("{}", width(choice.source.fingers))),
         ("source_x_length_um", format!("{}", choice.source.length_um)),
         ("source_x_fingers", format!("{}", choice.source.fingers)),

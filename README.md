@@ -9,14 +9,17 @@ The project runs on a Debian machine with ngspice, Magic, Netgen, KLayout, OpenR
 | command | what it does |
 |---|---|
 | `make views` | the main job: builds the tool and writes `cells/inductor_core.spice`, `lef/inductor_core.lef` and `gds/inductor_core.gds` from `sizing/inductor_core.toml` |
-| `make test` | the tests: `cargo test`, fresh tables, sizes and views under `build/`, then `signoff run signoff/spoolsizer.toml` whole, and the pending list |
+| `make test` | the tests: `cargo test`, fresh tables, sizes and views under `build/`, the model check, then `signoff run signoff/spoolsizer.toml` whole, and the pending list |
 | `make tables` | sweeps the kit's transistors and passives in ngspice into `build/tables` (`spoolsizer characterize`) |
 | `make sizing` | sizes the core for 10 uH, 2 pF and 1 to 10 MHz from those tables and rewrites `sizing/inductor_core.toml` (`spoolsizer size`) |
+| `make model-check` | predicts the sized core's impedance and poles at tt, ss_cold and ff_hot and compares them with ngspice (`spoolsizer predict`) |
 | `make passives` | simulates C1 and Rz of the core at tt and 27 C (`bench/passives.sp`) |
 
 `.ci/run` installs what CI uses and runs `make test` and then `make views`, both from a plain login shell with an empty HOME.
 
 `spoolsizer size --inductance 10u --capacitance 2p --band 1meg,10meg` picks the lengths, fingers, currents and level shift of the core from the tables, prints the chosen point and every margin at its worst corner, checks the result with an ngspice operating point and ac run of the core's netlist, and writes the sizing file only when every margin holds. A target it cannot meet is refused with the constraints that fail. The method and the figures of the committed sizing are in the Sizing datasheet. `spoolsizer characterize --help` lists the sweep's options, which also made the small tables in `tests/cases/tables`.
+
+`spoolsizer predict --corners tt,ss_cold,ff_hot` builds the core's small-signal network from an ngspice operating point, forms Z(s) = N(s) / D(s) by fraction-free elimination, prints the coefficients, the largest differences of |Z| and phase from ngspice's ac over 1 to 10 MHz against 15 %, and the poles with V1 open and held, and fails on a miss that the pending list does not hold (`--pending`). The model and its figures are in the Impedance model datasheet.
 
 `spoolsizer views --out DIR` writes every view under DIR, in `cells/`, `lef/` and `gds/`. The default DIR is the current folder, so `make views` rewrites the committed SPICE and LEF views; `gds/` is not committed. All views are written or none: each goes to a temporary file first, and on any failure the old views are left as they were. A size is refused with the file and line that hold it when it is off the 5 nm grid, below a rule of the kit, or larger than the block's area limit of 30000 um2 allows for a single device. `spoolsizer --help` lists the commands and their options.
 
@@ -44,7 +47,7 @@ The repository is arranged as listed in the following table.
 
 | path | contents |
 |---|---|
-| `src/` | the tool: `pdk` (layers and rule values), `device` (Nfet, MimCap, PolyResistor, GuardRing, DeepNwell), `cell` (InductorCore), `view` (SPICE, GDS, LEF), `ngspice` (batch runs and their output), `characterize` (sweep decks and tables), `sizing` (the solver and its check) |
+| `src/` | the tool: `pdk` (layers and rule values), `device` (Nfet, MimCap, PolyResistor, GuardRing, DeepNwell), `cell` (InductorCore), `view` (SPICE, GDS, LEF), `ngspice` (batch runs and their output), `characterize` (sweep decks and tables), `sizing` (the solver and its check), `model` (the small-signal network, Z(s), its poles and the reference's first-order form) |
 | `sizing/` | device sizes that the cells read, written by `spoolsizer size` |
 | `cells/`, `lef/` | generated SPICE and LEF views, committed |
 | `bench/` | ngspice decks |
