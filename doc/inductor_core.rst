@@ -183,8 +183,8 @@ right of the deep n-well, and the trunks run to the pins at the top edge. C1
 lies right of the channel with X brought to its top plate in met4. Rz lies
 below C1 and joins C1's bottom plate in met3.
 
-The cell measures 129.025 by 44.635 um, 5759.1 um2. That area is the figure
+The cell measures 120.445 by 44.635 um, 5376.1 um2. That area is the figure
 ``inductor_core.area_um2`` of ``signoff run signoff/spoolsizer.toml`` in
-``.ci/run`` on a clean clone of commit 9949bab (2026-12-24), and that run
+``.ci/run`` on a clean clone of commit 5817258 (2026-12-24), and that run
 also passed Magic's full DRC, the KLayout deck with front-end, back-end and
 grid rules, and netgen LVS with ports and device sizes.

@@ -54,8 +54,9 @@ corners' process, temperature and supply and typical passives. It fails
 when |Z| or the phase differs from ngspice by more than 15 % at any of the
 21 points, unless the miss is listed in ``signoff/pending`` under
 ``brief:check:model_agreement``. The following table gives the largest
-differences of its run of 2026-12-24 on the committed sizing, together with
-those of the reference's first-order form (section 4), which gate nothing.
+differences of its run in ``.ci/run`` on a clean clone of commit 5817258
+(2026-12-24), together with those of the reference's first-order form
+(section 4), which gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -83,9 +84,9 @@ those of the reference's first-order form (section 4), which gate nothing.
 
 The model is within 0.22 % everywhere, and the first-order form within
 6.5 %, largest at 10 MHz. In the same run the model's elimination and its
-evaluation at the 21 points took 13.6 to 22.9 us per corner, against 1.75
-to 3.71 ms for ngspice's ac of the same points (ngspice's own analysis
-time, model loading excluded), a ratio of 0.004 to 0.008.
+evaluation at the 21 points took 13.9 to 22.5 us per corner, against 2.87
+to 5.02 ms for ngspice's ac of the same points (ngspice's own analysis
+time, model loading excluded), a ratio of 0.004 to 0.005.
 
 3 Poles
 =======

@@ -104,7 +104,7 @@ each temperature of the supply row.
 The committed ``sizing/inductor_core.toml`` was written by
 ``spoolsizer size --inductance 10u --capacitance 2p --band 1meg,10meg``
 (``make sizing``, run on 2026-12-24 from the tables of ``make tables``).
-``.ci/run`` on a clean clone of commit 9949bab solved it again from fresh
+``.ci/run`` on a clean clone of commit 5817258 solved it again from fresh
 tables, and sign-off's rebuilt check found the file unchanged. The
 following table gives the sizes and the design point at tt, 27 C and 1.8 V.
 
@@ -227,8 +227,8 @@ low and at the three temperatures, in both the combined library and
 libs.tech/ngspice. It makes 16 ngspice runs of one thread each, spread
 over the cores, and writes 30 transistor tables of 1.9 MB and
 ``passives.table`` under ``build/tables``. ``make tables`` took 45 s on
-this machine (2026-12-24), and the same runs took 35.1 s in ``.ci/run`` on
-a clean clone of commit 9949bab.
+this machine (2026-12-24), and the same runs took 46.8 s in ``.ci/run`` on
+a clean clone of commit 5817258.
 
 The following table gives the resistors of the bias and of Rz from that
 run, with the TC taken through the values at -40 and 125 C.
