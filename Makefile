@@ -15,12 +15,12 @@ TARGET     := --inductance 10u --capacitance 2p --band 1meg,10meg
 TABLES     := build/tables/passives.table
 SOURCES    := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: tables sizing views model-check test signoff passives clean
+.PHONY: tables sizing trim views model-check test signoff passives bias-study clean
 
 $(SPOOLSIZER): $(SOURCES)
 	$(CARGO) build --release --locked
 
-# committed SPICE and LEF, and gds/
+# committed SPICE and LEF of every cell, and gds/
 views: $(SPOOLSIZER)
 	$(SPOOLSIZER) views
 
@@ -34,18 +34,23 @@ $(TABLES): $(SPOOLSIZER)
 sizing: $(TABLES)
 	$(SPOOLSIZER) size $(TARGET)
 
+# the bias trim table for the benches and the datasheet
+trim: $(TABLES)
+	$(SPOOLSIZER) trim --doc doc/constant_gm_bias.rst
+
 # predicted impedance and poles of the sized core against ngspice, at tt,
 # ss_cold and ff_hot; a miss passes only while its row is pending
 model-check: $(SPOOLSIZER)
 	$(SPOOLSIZER) predict --corners tt,ss_cold,ff_hot --pending signoff/pending
 
-# unit tests, fresh tables and sizes and views beside the committed ones,
-# the model check, then sign-off whole
+# unit tests, fresh tables, sizes, trim table and views beside the committed
+# ones, the model check, then sign-off whole
 test: $(SPOOLSIZER)
 	$(CARGO) test --release --locked
-	rm -rf build/tables build/sizing
+	rm -rf build/tables build/sizing build/trim
 	$(MAKE) tables
 	$(SPOOLSIZER) size $(TARGET) --out build/sizing
+	$(SPOOLSIZER) trim --include build/trim/trim_table.inc --run build/trim/run
 	$(MAKE) model-check
 	$(MAKE) signoff
 
@@ -55,6 +60,10 @@ signoff: $(SPOOLSIZER)
 	signoff run signoff/spoolsizer.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# bias_gm with the resistor TC of libs.tech/ngspice, outside sign-off
+bias-study:
+	sh bench/bias_tc_study.sh
 
 # C1 and Rz of the core at tt, 27 C
 passives:

@@ -8,10 +8,11 @@ Design review
 The design review of the plan found the faults below before any circuit
 was built, and the plan was then fixed. Findings R10 to R12 came from the
 review of the bias, trim and common-mode changes, held after the core cell
-was drawn. The following table gives, for each finding, the
-failing case in brief, its severity, the fix and the test or run that covers
-it in this project. Where nothing covers a finding yet, the row of
-``signoff/pending`` that keeps it open is named.
+was drawn, and the rows headed probe come from the two probes made then.
+The following table gives, for each finding, the failing case in brief, its
+severity, the fix and the test or run that covers it in this project.
+Where nothing covers a finding yet, the row of ``signoff/pending`` that
+keeps it open is named.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +129,9 @@ it in this project. Where nothing covers a finding yet, the row of
      - high
      - The VCM replica is referenced to VSS, so a change of VDD falls on the
        PMOS sources' margin. The supply bench prints dVCM/dVDD.
-     - Not covered yet (``brief:cell:active_inductor`` and
+     - Not covered yet. The issue "Symmetric active inductor on schematic,
+       with its first benches and faults" builds the VSS-referenced replica
+       and prints dVCM/dVDD (``brief:cell:active_inductor`` and
        ``spoolsizer:spec:filter_psrr_1mhz*``).
    * - R11
      - A 10 uA source-follower level shifter makes the block oscillate from
@@ -138,7 +141,9 @@ it in this project. Where nothing covers a finding yet, the row of
      - The shifter and Rz are designed together, as a resistor shifter
        bypassed by a MIM capacitor, with the port kick bench and the pole
        check on the result.
-     - Not covered yet (``brief:cell:active_inductor``,
+     - Not covered yet. The issue "Symmetric active inductor on schematic,
+       with its first benches and faults" designs the shifter with Rz and
+       adds the kick bench (``brief:cell:active_inductor``,
        ``spoolsizer:spec:stability_port*`` and
        ``review:check:stability_poles``).
    * - R12
@@ -150,10 +155,41 @@ it in this project. Where nothing covers a finding yet, the row of
      - The sizing solver judges the stack at fs, -40 C and 1.71 V among
        its crossings, where it is least (0.196 V to each side against
        0.18 V), and sizes the PMOS source on X for 2 ID / gm within 0.9 of
-       0.18 V at every corner. The sources and sinks of the block are not
-       built yet (``brief:cell:constant_gm_bias``,
-       ``brief:cell:active_inductor`` and
+       0.18 V at every corner. The bias's diodes MPO and MNO, which the
+       block's sources and sinks will mirror, are drawn at the lengths and
+       densities of those devices, but the sources and sinks themselves are
+       not built yet, so their saturation at 0.18 V is not covered
+       (``brief:cell:active_inductor`` and
        ``brief:study:corner_crossings``).
+   * - probe 1
+     - At a fixed 45 uA the core's gm falls by 1.5 from -40 to 125 C, so L
+       rises by 2.15 and misses 13.5 uH at every 125 C point.
+     - high
+     - Constant-gm bias, which holds gm and lets the current rise.
+     - The row bias_gm of ``signoff run`` holds gm of a replica core device
+       within 0.958 to 1.076 of its design value at every locked corner at
+       -40, 27 and 125 C, on the schematic (constant_gm_bias datasheet,
+       section 5).
+   * - probe 2
+     - ngspice 45 drops the combined library's TC on the body of
+       res_xhigh_po, so sign-off simulates a flat resistor.
+     - medium
+     - A composite bias resistor with res_generic_nd, balanced between the
+       two libraries, and a study with libs.tech/ngspice.
+     - ``make bias-study`` gives bias_gm of 0.919 to 1.031 with the TC
+       applied (constant_gm_bias datasheet, section 6), and a test holds
+       the composite's TC to its parts'. The block's own study stays open
+       as ``review:study:resistor_tc``.
+   * - probe 3
+     - The simulated L was 19 % above (2.1), from about 0.36 pF of device
+       capacitance on X per core.
+     - medium
+     - The solver counts the device capacitance on X.
+     - ``spoolsizer size`` adds the capacitance on X from the tables,
+       overlaps included, and the difference that an ac of the sized core
+       shows, and holds (2.1) within 1 % (Sizing datasheet, section 3). The
+       model check agrees with ngspice within 0.22 % (Impedance model
+       datasheet, section 2).
 
 2 Cases of the second review
 ============================

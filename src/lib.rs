@@ -11,5 +11,6 @@ pub mod ngspice;
 pub mod pdk;
 pub mod sizes;
 pub mod sizing;
+pub mod trim;
 pub mod units;
 pub mod view;

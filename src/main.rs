@@ -7,10 +7,11 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use spoolsizer::cell::{Cell, InductorCore};
+use spoolsizer::cell::{Cell, ConstantGmBias, InductorCore};
 use spoolsizer::characterize::{self, Arguments as Characterize};
 use spoolsizer::model::command::{self as model, Arguments as Predict};
 use spoolsizer::sizing::command::{self as sizing, Arguments as Size};
+use spoolsizer::trim::command::{self as trim, Arguments as Trim};
 use spoolsizer::view::Views;
 
 /// Sizes a floating active inductor on SKY130 and writes its views.
@@ -23,10 +24,10 @@ struct Arguments {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Writes the SPICE, LEF and GDS views of the inductor core
+    /// Writes the SPICE view of every cell, and the LEF and GDS views of each drawn cell
     Views {
-        /// Sizing file that the core is read from
-        #[arg(long, value_name = "FILE", default_value = "sizing/inductor_core.toml")]
+        /// Folder holding each cell's sizing file (inductor_core.toml, constant_gm_bias.toml)
+        #[arg(long, value_name = "DIR", default_value = "sizing")]
         sizing: PathBuf,
 
         /// Folder that receives cells/, lef/ and gds/
@@ -42,12 +43,25 @@ enum Command {
 
     /// Predicts the core's impedance and poles and compares them with ngspice
     Predict(Predict),
+
+    /// Writes the trim table of the bias from its replica resistance
+    Trim(Trim),
+}
+
+/// The sizing file's path as the views' first line gives it.
+fn source(path: &Path) -> String {
+    path.to_string_lossy().replace('\\', "/")
 }
 
 fn views(sizing: &Path, out: &Path) -> Result<(), String> {
-    let core = InductorCore::from_file(sizing).map_err(|error| error.to_string())?;
-    let source = sizing.to_string_lossy().replace('\\', "/");
-    let built = Views::build(&core, &source, out).map_err(|error| format!("{}: {error}", core.name()))?;
+    let core_file = sizing.join("inductor_core.toml");
+    let bias_file = sizing.join("constant_gm_bias.toml");
+    let core = InductorCore::from_file(&core_file).map_err(|error| error.to_string())?;
+    let bias = ConstantGmBias::from_file(&bias_file).map_err(|error| error.to_string())?;
+
+    // every cell is built before any view is written
+    let mut built = Views::build(&core, &source(&core_file), out).map_err(|error| format!("{}: {error}", core.name()))?;
+    built.append(Views::schematic(&bias, &source(&bias_file), out));
     built.write()?;
     for (path, _) in &built.files {
         println!("wrote {}", path.display());
@@ -71,6 +85,7 @@ fn main() -> ExitCode {
         Command::Characterize(arguments) => characterize::characterize(&arguments, &command_line()),
         Command::Size(arguments) => sizing::size(&arguments),
         Command::Predict(arguments) => model::predict(&arguments),
+        Command::Trim(arguments) => trim::trim(&arguments),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

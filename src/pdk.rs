@@ -159,6 +159,8 @@ pub const PRES_DIFF_SPACE: Nm = Nm(480); // poly.9
 // ---------------------------------------------------------------------------
 
 pub const NFET_01V8: &str = "sky130_fd_pr__nfet_01v8";
+pub const PFET_01V8: &str = "sky130_fd_pr__pfet_01v8";
+pub const RES_GENERIC_ND: &str = "sky130_fd_pr__res_generic_nd";
 pub const CAP_MIM_M3_1: &str = "sky130_fd_pr__cap_mim_m3_1";
 
 /// The fixed widths of the precision poly resistors, in nanometres, with the

@@ -68,6 +68,26 @@ impl<'de> Deserialize<'de> for Micrometres {
     }
 }
 
+/// The sizes of one fet as a sizing file gives them.
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FetEntry {
+    pub width_um: toml::Spanned<Micrometres>,
+    pub length_um: toml::Spanned<Micrometres>,
+    pub fingers: toml::Spanned<u32>,
+}
+
+impl FetEntry {
+    /// Where the size that a check names is written.
+    pub fn span(&self, size: Size) -> Range<usize> {
+        match size {
+            Size::Width => self.width_um.span(),
+            Size::Length => self.length_um.span(),
+            Size::Fingers => self.fingers.span(),
+        }
+    }
+}
+
 /// A sizing file's text, with what is needed to point at a line of it.
 pub struct SizingText {
     pub path: PathBuf,
@@ -94,6 +114,22 @@ impl SizingText {
 
     pub fn error(&self, span: &Range<usize>, message: impl Into<String>) -> InputError {
         InputError { path: self.path.clone(), line: Some(self.line_of(span)), message: message.into() }
+    }
+
+    /// Refuses any kit but the one the generators draw for.
+    pub fn kit(&self, kit: &toml::Spanned<String>) -> Result<(), InputError> {
+        if kit.get_ref() != pdk::KIT {
+            return Err(self.error(
+                &kit.span(),
+                format!("kit '{}' is not supported; spoolsizer draws on {} only", kit.get_ref(), pdk::KIT),
+            ));
+        }
+        Ok(())
+    }
+
+    /// Width, length and fingers of a fet entry, the lengths on the grid.
+    pub fn fet(&self, entry: &FetEntry) -> Result<(Nm, Nm, u32), InputError> {
+        Ok((self.length(&entry.width_um)?, self.length(&entry.length_um)?, *entry.fingers.get_ref()))
     }
 
     /// A device check's refusal, at the line of the size it names.

@@ -15,7 +15,7 @@ use std::path::Path;
 use serde::Deserialize;
 use toml::Spanned;
 
-use crate::cell::{Cell, Port, PortUse};
+use crate::cell::{Cell, Drawn, Port, PortUse};
 use crate::device::deep_nwell::DeepNwell;
 use crate::device::guard_ring::{GuardRing, TapKind, RING_WIDTH};
 use crate::device::mimcap::BOTTOM_PLATE_MARGIN;
@@ -23,7 +23,7 @@ use crate::device::nfet::NfetLayout;
 use crate::device::{MimCap, Nfet, PolyKind, PolyResistor, Size};
 use crate::geom::{self, Layout, Rect};
 use crate::pdk;
-use crate::sizes::{InputError, Micrometres, SizingText};
+use crate::sizes::{FetEntry, InputError, Micrometres, SizingText};
 use crate::units::Nm;
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -56,14 +56,6 @@ struct CoreFile {
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
-struct FetEntry {
-    width_um: Spanned<Micrometres>,
-    length_um: Spanned<Micrometres>,
-    fingers: Spanned<u32>,
-}
-
-#[derive(Deserialize)]
-#[serde(deny_unknown_fields)]
 struct CapEntry {
     width_um: Spanned<Micrometres>,
     length_um: Spanned<Micrometres>,
@@ -82,26 +74,12 @@ impl InductorCore {
     pub fn from_file(path: &Path) -> Result<InductorCore, InputError> {
         let file = SizingText::read(path)?;
         let entries: CoreFile = file.parse()?;
-        if entries.kit.get_ref() != pdk::KIT {
-            return Err(file.error(
-                &entries.kit.span(),
-                format!("kit '{}' is not supported; spoolsizer draws on {} only", entries.kit.get_ref(), pdk::KIT),
-            ));
-        }
+        file.kit(&entries.kit)?;
 
         let fet = |entry: &FetEntry| -> Result<Nfet, InputError> {
-            let device = Nfet {
-                width: file.length(&entry.width_um)?,
-                length: file.length(&entry.length_um)?,
-                fingers: *entry.fingers.get_ref(),
-            };
-            device.check().map_err(|error| {
-                file.refused(error, |size| match size {
-                    Size::Width => entry.width_um.span(),
-                    Size::Length => entry.length_um.span(),
-                    Size::Fingers => entry.fingers.span(),
-                })
-            })?;
+            let (width, length, fingers) = file.fet(entry)?;
+            let device = Nfet { width, length, fingers };
+            device.check().map_err(|error| file.refused(error, |size| entry.span(size)))?;
             Ok(device)
         };
         let m1 = fet(&entries.m1)?;
@@ -244,7 +222,9 @@ impl Cell for InductorCore {
         ];
         lines.join("\n") + "\n"
     }
+}
 
+impl Drawn for InductorCore {
     fn layout(&self) -> Result<Layout, String> {
         let mut layout = Layout::default();
 

@@ -2,8 +2,10 @@
 // cell/mod.rs    circuit cells and the views each one yields
 // ---------------------------------------------------------------------------
 
+pub mod constant_gm_bias;
 pub mod inductor_core;
 
+pub use constant_gm_bias::ConstantGmBias;
 pub use inductor_core::InductorCore;
 
 use crate::geom::Layout;
@@ -30,7 +32,11 @@ pub trait Cell {
 
     /// The `.subckt` ... `.ends` block.
     fn spice(&self) -> String;
+}
 
+/// A cell with a layout, which also yields GDS and LEF views. A cell that
+/// is not drawn yet implements Cell alone and has a SPICE view only.
+pub trait Drawn: Cell {
     /// The flat layout with a prBoundary and every port pinned on metal.
     fn layout(&self) -> Result<Layout, String>;
 }

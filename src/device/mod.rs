@@ -3,15 +3,20 @@
 // ---------------------------------------------------------------------------
 
 pub mod deep_nwell;
+pub mod diffusion_resistor;
+pub mod fet;
 pub mod guard_ring;
 pub mod mimcap;
 pub mod nfet;
+pub mod pfet;
 pub mod poly_resistor;
 
 pub use deep_nwell::DeepNwell;
+pub use diffusion_resistor::DiffusionResistor;
 pub use guard_ring::{GuardRing, TapKind};
 pub use mimcap::MimCap;
 pub use nfet::Nfet;
+pub use pfet::Pfet;
 pub use poly_resistor::{PolyKind, PolyResistor};
 
 use crate::units::Nm;

@@ -2,7 +2,8 @@
 // nfet.rs    multi-finger nfet_01v8 with a top gate strap
 // ---------------------------------------------------------------------------
 
-use crate::device::{within_block_area, Size, SizeError};
+use crate::device::fet::{self, SD_COLUMN};
+use crate::device::SizeError;
 use crate::geom::{self, cut_array, Layout, Rect};
 use crate::pdk;
 use crate::units::Nm;
@@ -15,8 +16,6 @@ pub struct Nfet {
     pub fingers: u32,
 }
 
-/// Width of every source and drain column between gates.
-const SD_COLUMN: Nm = Nm(290);
 /// Gap from the top of the diffusion to the gate strap's poly.
 const STRAP_GAP: Nm = Nm(250);
 const STRAP_HEIGHT: Nm = Nm(350);
@@ -46,52 +45,19 @@ pub struct NfetLayout {
 
 impl Nfet {
     pub fn finger_width(&self) -> Nm {
-        self.width / self.fingers as i64
+        fet::finger_width(self.width, self.fingers)
     }
 
     pub fn check(&self) -> Result<(), SizeError> {
-        if self.fingers == 0 {
-            return Err(SizeError::new(Size::Fingers, "an nfet needs at least one finger"));
-        }
-        if self.width.0 % self.fingers as i64 != 0 || !self.finger_width().on_grid() {
-            return Err(SizeError::new(
-                Size::Width,
-                format!("W = {} um does not split into {} fingers on the 5 nm grid", self.width, self.fingers),
-            ));
-        }
-        if self.finger_width() < pdk::FET_WIDTH_MIN {
-            return Err(SizeError::new(
-                Size::Width,
-                format!("finger width {} um is below the {} um minimum (diff/tap.2)", self.finger_width(), pdk::FET_WIDTH_MIN),
-            ));
-        }
-        if self.length < pdk::POLY_WIDTH {
-            return Err(SizeError::new(
-                Size::Length,
-                format!("L = {} um is below the {} um minimum (poly.1a)", self.length, pdk::POLY_WIDTH),
-            ));
-        }
-
-        // the longer side of the diffusion takes the blame
-        let across = self.diffusion_length();
-        let along = if across > self.finger_width() { Size::Length } else { Size::Width };
-        within_block_area("the diffusion", across, self.finger_width(), along)
+        fet::check("an nfet", self.width, self.length, self.fingers)
     }
 
-    /// Length of the diffusion across all fingers and their columns.
     fn diffusion_length(&self) -> Nm {
-        let fingers = self.fingers as i64;
-        self.length * fingers + SD_COLUMN * (fingers + 1)
+        fet::diffusion_length(self.length, self.fingers)
     }
 
     pub fn spice(&self, name: &str, drain: &str, gate: &str, source: &str, body: &str) -> String {
-        format!(
-            "X{name} {drain} {gate} {source} {body} {} L={} W={} nf={}",
-            pdk::NFET_01V8,
-            self.length,
-            self.width,
-            self.fingers
-        )
+        fet::instance(pdk::NFET_01V8, name, [drain, gate, source, body], self.width, self.length, self.fingers)
     }
 
     /// Draws the device with the bottom-left corner of its diffusion at the
@@ -196,6 +162,7 @@ impl NfetLayout {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::device::Size;
 
     fn nfet(width: i64, length: i64, fingers: u32) -> Nfet {
         Nfet { width: Nm(width), length: Nm(length), fingers }

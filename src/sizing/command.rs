@@ -118,7 +118,7 @@ pub fn size(arguments: &Arguments) -> Result<(), String> {
         let staged = arguments.run.join(SIZING_FILE);
         std::fs::write(&staged, &text).map_err(|error| format!("{}: {error}", staged.display()))?;
         let core = InductorCore::from_file(&staged).map_err(|error| format!("the solved sizes do not draw: {error}"))?;
-        crate::cell::Cell::layout(&core).map_err(|error| format!("the solved sizes do not draw: {error}"))?;
+        crate::cell::Drawn::layout(&core).map_err(|error| format!("the solved sizes do not draw: {error}"))?;
 
         let op = check::run(&core, &sizing, &arguments.run.join(format!("pass{pass}")))?;
         eprintln!(

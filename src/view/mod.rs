@@ -9,9 +9,9 @@ pub mod spice;
 use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 
-use crate::cell::Cell;
+use crate::cell::{Cell, Drawn};
 
-/// The three views of one cell, built in memory.
+/// Views of one or more cells, built in memory and written together.
 pub struct Views {
     pub files: Vec<(PathBuf, Vec<u8>)>,
 }
@@ -28,18 +28,27 @@ fn failed(path: &Path, error: std::io::Error) -> String {
 }
 
 impl Views {
-    /// Every view of the cell under `out`: SPICE in cells/, LEF in lef/ and
-    /// GDS in gds/.
-    pub fn build(cell: &dyn Cell, source: &str, out: &Path) -> Result<Views, String> {
+    /// Every view of a drawn cell under `out`: SPICE in cells/, LEF in lef/
+    /// and GDS in gds/.
+    pub fn build(cell: &dyn Drawn, source: &str, out: &Path) -> Result<Views, String> {
         let layout = cell.layout()?;
         let name = cell.name();
-        Ok(Views {
-            files: vec![
-                (out.join("cells").join(format!("{name}.spice")), spice::write(cell, source).into_bytes()),
-                (out.join("lef").join(format!("{name}.lef")), lef::write(cell, &layout, source)?.into_bytes()),
-                (out.join("gds").join(format!("{name}.gds")), gds::write(name, &layout)?),
-            ],
-        })
+        let mut views = Views::schematic(cell, source, out);
+        views.files.push((out.join("lef").join(format!("{name}.lef")), lef::write(cell, &layout, source)?.into_bytes()));
+        views.files.push((out.join("gds").join(format!("{name}.gds")), gds::write(name, &layout)?));
+        Ok(views)
+    }
+
+    /// The SPICE view alone, in cells/ under `out`, for a cell that has no
+    /// layout yet.
+    pub fn schematic(cell: &dyn Cell, source: &str, out: &Path) -> Views {
+        let path = out.join("cells").join(format!("{}.spice", cell.name()));
+        Views { files: vec![(path, spice::write(cell, source).into_bytes())] }
+    }
+
+    /// Takes in the views of another cell, so that all are written or none.
+    pub fn append(&mut self, other: Views) {
+        self.files.extend(other.files);
     }
 
     /// Writes all views or none. Each goes to a temporary file beside its

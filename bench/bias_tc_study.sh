@@ -1,0 +1,97 @@
+#!/bin/sh
+# ---------------------------------------------------------------------------
+# bias_tc_study.sh    bias_gm with the TC of libs.tech/ngspice
+# ---------------------------------------------------------------------------
+# Runs from the project's root (make bias-study), two ngspice runs at a time,
+# each in its own folder under build/study/bias_tc, and prints one line a
+# point. The passives are typical, as each process section of the library
+# gives them. libs.tech/ngspice picks its model bins by a device's whole
+# width, and has none above 100 um, so every transistor wider than that is
+# split into equal parallel instances in the study's copies of the netlists.
+set -eu
+
+root=$(pwd)
+library="$PDK_ROOT/$PDK/libs.tech/ngspice/sky130.lib.spice"
+out=build/study/bias_tc
+rm -rf "$out"
+
+# process, temperature, supply
+points="tt -40 1.8
+tt 27 1.8
+tt 125 1.8
+ss -40 1.8
+ss 27 1.8
+ss 125 1.8
+ff -40 1.8
+ff 27 1.8
+ff 125 1.8
+ss -40 1.71
+fs -40 1.71"
+
+split_wide() {
+    awk '
+        /^X.*sky130_fd_pr__[np]fet_01v8/ {
+            w = 0; nf = 1
+            for (i = 1; i <= NF; i++) {
+                if ($i ~ /^W=/) w = substr($i, 3) + 0
+                if ($i ~ /^nf=/) nf = substr($i, 4) + 0
+            }
+            k = 1
+            while (w / k > 100 || nf % k != 0) k++
+            if (k > 1) {
+                for (j = 1; j <= k; j++) {
+                    line = $0
+                    sub(/^X[^ ]*/, $1 "_" j, line)
+                    sub(/W=[^ ]*/, "W=" w / k, line)
+                    sub(/nf=[^ ]*/, "nf=" nf / k, line)
+                    print line
+                }
+                next
+            }
+        }
+        { print }
+    '
+}
+mkdir -p "$out"
+split_wide < cells/constant_gm_bias.spice > "$out/constant_gm_bias.spice"
+split_wide < bench/trim_table.inc > "$out/trim_table.inc"
+
+# the replica's gm is the sum over its parts
+parts=$(grep -c '^XMR_' "$out/trim_table.inc" || true)
+gm='@m.xrep.xmr.msky130_fd_pr__nfet_01v8[gm]'
+if [ "$parts" -gt 0 ]; then
+    gm=$(seq 1 "$parts" | sed 's/.*/@m.xrep.xmr_&.msky130_fd_pr__nfet_01v8[gm]/' | paste -sd+ -)
+    gm="($gm)"
+fi
+
+echo "$points" | while read -r process temp vdd; do
+    folder="$out/${process}_${temp}_${vdd}"
+    mkdir -p "$folder"
+    {
+        echo "* bias_gm with libs.tech/ngspice at $process, $temp C, $vdd V"
+        echo ".lib $library $process"
+        echo ".temp $temp"
+        echo ".param vdd=$vdd"
+        echo ".include $root/$out/constant_gm_bias.spice"
+        sed -e 1d -e "s|\$ROOT/bench/trim_table.inc|$root/$out/trim_table.inc|" \
+            -e "s|@m.xrep.xmr.msky130_fd_pr__nfet_01v8\[gm\]|$gm|" bench/bias_gm.sp
+    } > "$folder/run.sp"
+done
+
+find "$out" -name run.sp | sort | xargs -P 2 -I DECK sh -c \
+    'cd "$(dirname DECK)" && ROOT="$0" OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1' "$root"
+
+# one line a point; a point with no figure fails the study
+status=0
+for folder in $(find "$out" -mindepth 1 -maxdepth 1 -type d | sort); do
+    point=$(basename "$folder")
+    ratio=$(sed -n 's/^gm_ratio = //p' "$folder/run.log")
+    code=$(sed -n 's/^trim_code = //p' "$folder/run.log")
+    if [ -z "$ratio" ]; then
+        echo "$point: no gm_ratio, see $folder/run.log"
+        status=1
+    else
+        echo "$point: trim_code $code, gm_ratio $ratio"
+    fi
+done
+exit $status

@@ -8,10 +8,12 @@ The project runs on a Debian machine with ngspice, Magic, Netgen, KLayout, OpenR
 
 | command | what it does |
 |---|---|
-| `make views` | the main job: builds the tool and writes `cells/inductor_core.spice`, `lef/inductor_core.lef` and `gds/inductor_core.gds` from `sizing/inductor_core.toml` |
-| `make test` | the tests: `cargo test`, fresh tables, sizes and views under `build/`, the model check, then `signoff run signoff/spoolsizer.toml` whole, and the pending list |
+| `make views` | the main job: builds the tool and writes `cells/inductor_core.spice`, `lef/inductor_core.lef` and `gds/inductor_core.gds` from `sizing/inductor_core.toml`, and `cells/constant_gm_bias.spice` from `sizing/constant_gm_bias.toml` |
+| `make test` | the tests: `cargo test`, fresh tables, sizes, trim table and views under `build/`, the model check, then `signoff run signoff/spoolsizer.toml` whole, and the pending list |
 | `make tables` | sweeps the kit's transistors and passives in ngspice into `build/tables` (`spoolsizer characterize`) |
 | `make sizing` | sizes the core for 10 uH, 2 pF and 1 to 10 MHz from those tables and rewrites `sizing/inductor_core.toml` (`spoolsizer size`) |
+| `make trim` | writes the bias's trim table into `bench/trim_table.inc` and its datasheet (`spoolsizer trim`) |
+| `make bias-study` | runs the bias_gm bench with the resistor TC of libs.tech/ngspice, outside CI (`bench/bias_tc_study.sh`) |
 | `make model-check` | predicts the sized core's impedance and poles at tt, ss_cold and ff_hot and compares them with ngspice (`spoolsizer predict`) |
 | `make passives` | simulates C1 and Rz of the core at tt and 27 C (`bench/passives.sp`) |
 
@@ -21,7 +23,9 @@ The project runs on a Debian machine with ngspice, Magic, Netgen, KLayout, OpenR
 
 `spoolsizer predict --corners tt,ss_cold,ff_hot` builds the core's small-signal network from an ngspice operating point, forms Z(s) = N(s) / D(s) by fraction-free elimination, prints the coefficients, the largest differences of |Z| and phase from ngspice's ac over 1 to 10 MHz against 15 %, and the poles with V1 open and held, and fails on a miss that the pending list does not hold (`--pending`). The model and its figures are in the Impedance model datasheet.
 
-`spoolsizer views --out DIR` writes every view under DIR, in `cells/`, `lef/` and `gds/`. The default DIR is the current folder, so `make views` rewrites the committed SPICE and LEF views; `gds/` is not committed. All views are written or none: each goes to a temporary file first, and on any failure the old views are left as they were. A size is refused with the file and line that hold it when it is off the 5 nm grid, below a rule of the kit, or larger than the block's area limit of 30000 um2 allows for a single device. `spoolsizer --help` lists the commands and their options.
+`spoolsizer trim` measures the bias's replica resistor at tt and 27 C in ngspice and writes the table that maps RTEST to the trim code, with the output branch and replica core device that the bias benches use. The bias itself, its trim and its benches are described in the constant_gm_bias datasheet.
+
+`spoolsizer views --sizing DIR --out OUT` reads one sizing file a cell from DIR (default `sizing`) and writes every view under OUT, in `cells/`, `lef/` and `gds/`. The default OUT is the current folder, so `make views` rewrites the committed SPICE and LEF views; `gds/` is not committed. `constant_gm_bias` has no layout yet, so it gets its SPICE view only. All views are written or none: each goes to a temporary file first, and on any failure the old views are left as they were. A size is refused with the file and line that hold it when it is off the 5 nm grid, below a rule of the kit, or larger than the block's area limit of 30000 um2 allows for a single device. `spoolsizer --help` lists the commands and their options.
 
 ## 2 Tools the project needs
 
@@ -47,10 +51,10 @@ The repository is arranged as listed in the following table.
 
 | path | contents |
 |---|---|
-| `src/` | the tool: `pdk` (layers and rule values), `device` (Nfet, MimCap, PolyResistor, GuardRing, DeepNwell), `cell` (InductorCore), `view` (SPICE, GDS, LEF), `ngspice` (batch runs and their output), `characterize` (sweep decks and tables), `sizing` (the solver and its check), `model` (the small-signal network, Z(s), its poles and the reference's first-order form) |
+| `src/` | the tool: `pdk` (layers and rule values), `device` (Nfet, Pfet, MimCap, PolyResistor, DiffusionResistor, GuardRing, DeepNwell), `cell` (InductorCore, ConstantGmBias), `trim` (the trim law and its table), `view` (SPICE, GDS, LEF), `ngspice` (batch runs and their output), `characterize` (sweep decks and tables), `sizing` (the solver and its check), `model` (the small-signal network, Z(s), its poles and the reference's first-order form) |
 | `sizing/` | device sizes that the cells read, written by `spoolsizer size` |
 | `cells/`, `lef/` | generated SPICE and LEF views, committed |
-| `bench/` | ngspice decks |
+| `bench/` | ngspice decks, sign-off's bias benches, the generated trim table and the TC study |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheets and the project's design-review table |
-| `tests/` | integration tests and their cases |
+| `tests/` | integration tests, their cases and the planted faults of sign-off (`tests/faults`) |
