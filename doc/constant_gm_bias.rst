@@ -378,7 +378,7 @@ The cell has no layout yet, so its rows are met on the schematic and are
 listed under ``spoolsizer:spec:bias_*`` in ``signoff/pending``. Each bench
 first calibrates the code at 27 C through RTEST and then runs at its own
 temperature. The following table gives the figures of ``signoff run`` in
-``.ci/run`` on a clean clone of commit COMMIT (2026-12-24). bias_gm is the gm
+``.ci/run`` on a clean clone of commit 637c007 (2026-12-24). bias_gm is the gm
 of a replica core device (the core's M2, 288 / 1 um in 24 fingers, fed from a
 copy of the PMOS source on X on VBP) over its design value, bias_startup the
 output current 50 us after a 10 us VDD ramp with no operating point over its
