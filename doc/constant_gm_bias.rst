@@ -28,7 +28,8 @@ trimmed current sets the diode MNO, whose gate is VBN for the block's sinks,
 and through MNM the diode MPO, whose gate is VBP for its sources. A start-up
 pull-up MS1 holds the gate of MS3 high while the loop is off, so MS3 pulls
 the mirror's gate down. Once the loop runs, MS2 pulls that gate low and the
-start-up draws only MS1's 0.5 uA. A replica of the composite resistor, of
+start-up draws only MS1's current, 0.37 to 0.80 uA over the locked corners
+and temperatures (section 5). A replica of the composite resistor, of
 the same devices and sizes, lies between RTEST and VSS.
 
 2 Ports
@@ -419,7 +420,10 @@ operating-point value, and bias_supply the cell's own supply current.
      - 33.7, 39.3, 47.8
 
 The rows are 0.90 to 1.10 for bias_gm, at least 0.9 for bias_startup and at
-most 60 uA for bias_supply. With MS3 left out of the netlist (the fault
+most 60 uA for bias_supply. The supply bench also prints the start-up's own
+current once the loop runs, which gates nothing: 0.37 uA at ss_cold and
+125 C up to 0.80 uA at ff_hot and -40 C (``signoff sim`` of the bias_supply
+bench on the committed netlist, 2026-12-24), against its budget of 1 uA. With MS3 left out of the netlist (the fault
 startup_removed), 14 of the 15 start-up points stay below 0.9 and sign-off
 reports the fault caught.
 
