@@ -81,9 +81,26 @@ done
 find "$out" -name run.sp | sort | xargs -P 2 -I DECK sh -c \
     'cd "$(dirname DECK)" && ROOT="$0" OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1' "$root"
 
+# the diodes' mirrors at 0.18 V across them, combined library, crossings
+combined="$PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice"
+for process in ss fs; do
+    folder="$out/saturation_${process}_-40_1.71"
+    mkdir -p "$folder"
+    {
+        echo "* bias_saturation with the combined library at $process, -40 C, 1.71 V"
+        echo ".lib $combined $process"
+        echo ".temp -40"
+        echo ".param vdd=1.71"
+        echo ".include $root/cells/constant_gm_bias.spice"
+        sed 1d bench/bias_saturation.sp
+    } > "$folder/run.sp"
+    (cd "$folder" && ROOT="$root" OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1) &
+done
+wait
+
 # one line a point; a point with no figure fails the study
 status=0
-for folder in $(find "$out" -mindepth 1 -maxdepth 1 -type d | sort); do
+for folder in $(find "$out" -mindepth 1 -maxdepth 1 -type d -not -name 'saturation_*' | sort); do
     point=$(basename "$folder")
     ratio=$(sed -n 's/^gm_ratio = //p' "$folder/run.log")
     code=$(sed -n 's/^trim_code = //p' "$folder/run.log")
@@ -92,6 +109,17 @@ for folder in $(find "$out" -mindepth 1 -maxdepth 1 -type d | sort); do
         status=1
     else
         echo "$point: trim_code $code, gm_ratio $ratio"
+    fi
+done
+for folder in "$out"/saturation_*; do
+    point=$(basename "$folder")
+    source=$(sed -n 's/^source_ratio = //p' "$folder/run.log")
+    sink=$(sed -n 's/^sink_ratio = //p' "$folder/run.log")
+    if [ -z "$source" ] || [ -z "$sink" ]; then
+        echo "$point: no ratio, see $folder/run.log"
+        status=1
+    else
+        echo "$point: current at 0.18 V over 0.5 V, source $source, sink $sink"
     fi
 done
 exit $status

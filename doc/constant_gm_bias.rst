@@ -28,7 +28,7 @@ trimmed current sets the diode MNO, whose gate is VBN for the block's sinks,
 and through MNM the diode MPO, whose gate is VBP for its sources. A start-up
 pull-up MS1 holds the gate of MS3 high while the loop is off, so MS3 pulls
 the mirror's gate down. Once the loop runs, MS2 pulls that gate low and the
-start-up draws only MS1's current, 0.37 to 0.80 uA over the locked corners
+start-up draws only MS1's current, 0.39 to 0.84 uA over the locked corners
 and temperatures (section 5). A replica of the composite resistor, of
 the same devices and sizes, lies between RTEST and VSS.
 
@@ -104,7 +104,7 @@ table lists the devices of ``cells/constant_gm_bias.spice``.
      - composite resistor and its replica
    * - MS1
      - pfet_01v8
-     - 0.42 / 20
+     - 0.42 / 19
      - 1
      - start-up pull-up
    * - MS2
@@ -421,9 +421,11 @@ operating-point value, and bias_supply the cell's own supply current.
 
 The rows are 0.90 to 1.10 for bias_gm, at least 0.9 for bias_startup and at
 most 60 uA for bias_supply. The supply bench also prints the start-up's own
-current once the loop runs, which gates nothing: 0.37 uA at ss_cold and
-125 C up to 0.80 uA at ff_hot and -40 C (``signoff sim`` of the bias_supply
-bench on the committed netlist, 2026-12-24), against its budget of 1 uA. With MS3 left out of the netlist (the fault
+current once the loop runs, which gates nothing: 0.39 uA at ss_cold and
+125 C up to 0.84 uA at ff_hot and -40 C, against its budget of 1 uA. MS1 is
+19 um long because the pfet bin at 0.42 / 20 um carries a negative PCLM at
+ss, which ngspice refuses when it checks model parameters (sign-off's runs
+do not check them). With MS3 left out of the netlist (the fault
 startup_removed), 14 of the 15 start-up points stay below 0.9 and sign-off
 reports the fault caught.
 
@@ -461,3 +463,27 @@ following table gives its run of 2026-12-24.
 Every point is inside 0.90 to 1.10. The lowest, 0.919 at ss, -40 C and
 1.71 V, keeps 2 % of margin, so L there is about 18 % above nominal before
 the capacitor's spread.
+
+The same command runs the bias_saturation bench with the combined library
+at the crossings ss and fs, -40 C and 1.71 V, where the stack leaves the
+least room (finding R12). It mirrors copies of the diodes MPO and MNO, as
+the block's sources and sinks will be, with 0.5 V and then 0.18 V across
+them. The following table gives the current at 0.18 V over that at 0.5 V
+from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - source (MPO copy)
+     - sink (MNO copy)
+   * - ss, -40 C, 1.71 V
+     - 0.984
+     - 0.947
+   * - fs, -40 C, 1.71 V
+     - 0.984
+     - 0.947
+
+The source keeps 98 % of its current. The sink loses 5 %, so the block's
+sinks need a longer channel or a lower current density than MNO to stay
+saturated at 0.18 V, which is settled with the block itself.

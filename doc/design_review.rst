@@ -154,10 +154,10 @@ keeps it open is named.
      - The sizing solver judges the stack at fs, -40 C and 1.71 V among
        its crossings, where it is least (0.196 V to each side against
        0.18 V), and sizes the PMOS source on X for 2 ID / gm within 0.9 of
-       0.18 V at every corner. The bias's diodes MPO and MNO, which the
-       block's sources and sinks will mirror, are drawn at the lengths and
-       densities of those devices, but the sources and sinks themselves are
-       not built yet, so their saturation at 0.18 V is not covered
+       0.18 V at every corner. ``make bias-study`` mirrors copies of the
+       bias's diodes at ss and fs, -40 C and 1.71 V: the source keeps 98 %
+       of its current from 0.5 to 0.18 V across it, the sink 95 %. The
+       block's own sources and sinks are not built yet
        (``brief:cell:active_inductor`` and
        ``brief:study:corner_crossings``).
    * - probe 1
