@@ -379,7 +379,7 @@ The cell has no layout yet, so its rows are met on the schematic and are
 listed under ``spoolsizer:spec:bias_*`` in ``signoff/pending``. Each bench
 first calibrates the code at 27 C through RTEST and then runs at its own
 temperature. The following table gives the figures of ``signoff run`` in
-``.ci/run`` on a clean clone of commit 637c007 (2026-12-24). bias_gm is the gm
+``.ci/run`` on a clean clone of commit 53e2487 (2026-12-24). bias_gm is the gm
 of a replica core device (the core's M2, 288 / 1 um in 24 fingers, fed from a
 copy of the PMOS source on X on VBP) over its design value, bias_startup the
 output current 50 us after a 10 us VDD ramp with no operating point over its
@@ -397,7 +397,7 @@ operating-point value, and bias_supply the cell's own supply current.
      - 32
      - 1.008, 1.000, 0.968
      - 1.000 at each
-     - 33.4, 39.1, 47.6
+     - 33.5, 39.1, 47.6
    * - ss_cold
      - 44
      - 0.983, 0.983, 0.958
@@ -407,12 +407,12 @@ operating-point value, and bias_supply the cell's own supply current.
      - 19
      - 1.076, 1.048, 0.998
      - 1.000 at each
-     - 37.0, 42.6, 51.2
+     - 37.1, 42.6, 51.2
    * - sf
      - 32
      - 1.003, 0.996, 0.965
      - 1.000 at each
-     - 33.2, 38.8, 47.4
+     - 33.2, 38.9, 47.4
    * - fs
      - 32
      - 1.013, 1.004, 0.971

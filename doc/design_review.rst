@@ -114,12 +114,13 @@ keeps it open is named.
        take 50 to 60 minutes in series.
      - note
      - Measure the run time at the first landing and keep benches lean.
-     - Measured with ``time`` on a clean clone of commit 637c007 (the core
+     - Measured with ``time`` on a clean clone of commit 53e2487 (the core
        cell, the characterisation tables, the sizing, the model check and
        the constant-gm bias with its benches and fault), with an empty
-       HOME, on 2026-12-24: ``CI=true bash .ci/run`` took 3 min 3 s, of
-       which the 16 ngspice runs of the tables took 34.4 s. A second
-       ``signoff run`` of the same clone took 43.5 s on its own. It will
+       HOME, on 2026-12-24: ``CI=true bash .ci/run`` took 3 min 37 s, of
+       which the 16 ngspice runs of the tables took 37.7 s. A second
+       ``signoff run`` of a clean clone of commit 637c007 took 43.5 s on
+       its own. It will
        grow with the benches of the symmetric block.
    * - R10
      - A VCM placed for equal margin to both rails moves by half of any
