@@ -34,7 +34,7 @@ fn vector(device: &str, quantity: &str) -> String {
     format!("@m.xcore.{device}.msky130_fd_pr__nfet_01v8[{quantity}]")
 }
 
-fn vectors() -> Vec<String> {
+pub fn vectors() -> Vec<String> {
     QUANTITIES.iter().map(|(device, quantity)| vector(device, quantity)).collect()
 }
 

@@ -321,19 +321,7 @@ fn garbled_or_missing_outputs_fail() {
     std::fs::create_dir_all(&folder).unwrap();
     assert!(check::read(&folder).is_err());
 
-    let quantities = [
-        ("xm1", "gm"),
-        ("xm2", "gm"),
-        ("xm3", "gm"),
-        ("xm1", "cgd"),
-        ("xm1", "cgdo"),
-        ("xm2", "cgd"),
-        ("xm2", "cgdo"),
-        ("xm2", "cgg"),
-        ("xm2", "cgso"),
-        ("xm2", "cgbo"),
-    ];
-    let names: Vec<String> = quantities.iter().map(|(d, q)| format!("@m.xcore.{d}.msky130_fd_pr__nfet_01v8[{q}]")).collect();
+    let names = check::vectors();
     let op = format!(" v1 {}\n 1.2 9e-4 1.1e-3 1.1e-3 -2e-14 5e-14 -5e-14 5e-14 4e-13 5e-14 0\n", names.join(" "));
     std::fs::write(folder.join(check::OP_OUTPUT), &op).unwrap();
     std::fs::write(folder.join(check::AC_OUTPUT), " frequency inductance\n 1e6 5.1e-6\n").unwrap();
