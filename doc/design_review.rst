@@ -129,10 +129,11 @@ keeps it open is named.
      - high
      - The VCM replica is referenced to VSS, so a change of VDD falls on the
        PMOS sources' margin. The supply bench prints dVCM/dVDD.
-     - Not covered yet. The issue "Symmetric active inductor on schematic,
-       with its first benches and faults" builds the VSS-referenced replica
-       and prints dVCM/dVDD (``brief:cell:active_inductor`` and
-       ``spoolsizer:spec:filter_psrr_1mhz*``).
+     - The supply bench prints dVCM/dVDD at 1 MHz for the project's row
+       block_vcm_supply_gain. On the schematic the replica gives 0.088 to
+       0.216 against at most 0.05 (active_inductor datasheet, section 3),
+       so the miss is listed under ``spoolsizer:spec:block_*``, and the PSRR
+       row ``spoolsizer:spec:filter_psrr_1mhz*`` is not built yet.
    * - R11
      - A 10 uA source-follower level shifter makes the block oscillate from
        its operating point (0.44 V p-p on M at 25 MHz at tt) while every ac

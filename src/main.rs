@@ -7,7 +7,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use spoolsizer::cell::{Cell, ConstantGmBias, InductorCore};
+use spoolsizer::cell::{ActiveInductor, Cell, ConstantGmBias, InductorCore};
 use spoolsizer::characterize::{self, Arguments as Characterize};
 use spoolsizer::model::command::{self as model, Arguments as Predict};
 use spoolsizer::sizing::command::{self as sizing, Arguments as Size};
@@ -26,7 +26,7 @@ struct Arguments {
 enum Command {
     /// Writes the SPICE view of every cell, and the LEF and GDS views of each drawn cell
     Views {
-        /// Folder holding each cell's sizing file (inductor_core.toml, constant_gm_bias.toml)
+        /// Folder holding each cell's sizing file (inductor_core.toml, constant_gm_bias.toml, active_inductor.toml)
         #[arg(long, value_name = "DIR", default_value = "sizing")]
         sizing: PathBuf,
 
@@ -56,12 +56,17 @@ fn source(path: &Path) -> String {
 fn views(sizing: &Path, out: &Path) -> Result<(), String> {
     let core_file = sizing.join("inductor_core.toml");
     let bias_file = sizing.join("constant_gm_bias.toml");
+    let active_file = sizing.join("active_inductor.toml");
     let core = InductorCore::from_file(&core_file).map_err(|error| error.to_string())?;
     let bias = ConstantGmBias::from_file(&bias_file).map_err(|error| error.to_string())?;
+    let active =
+        ActiveInductor::from_file(&active_file, core.clone(), bias.clone()).map_err(|error| error.to_string())?;
 
     // every cell is built before any view is written
     let mut built = Views::build(&core, &source(&core_file), out).map_err(|error| format!("{}: {error}", core.name()))?;
-    built.append(Views::schematic(&bias, &source(&bias_file), out));
+    built.append(Views::schematic(&bias, &source(&bias_file), out).map_err(|error| format!("{}: {error}", bias.name()))?);
+    let sources = format!("{}, {} and {}", source(&active_file), source(&core_file), source(&bias_file));
+    built.append(Views::schematic(&active, &sources, out).map_err(|error| format!("{}: {error}", active.name()))?);
     built.write()?;
     for (path, _) in &built.files {
         println!("wrote {}", path.display());

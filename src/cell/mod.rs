@@ -2,9 +2,11 @@
 // cell/mod.rs    circuit cells and the views each one yields
 // ---------------------------------------------------------------------------
 
+pub mod active_inductor;
 pub mod constant_gm_bias;
 pub mod inductor_core;
 
+pub use active_inductor::ActiveInductor;
 pub use constant_gm_bias::ConstantGmBias;
 pub use inductor_core::InductorCore;
 
@@ -30,8 +32,14 @@ pub trait Cell {
     /// Ports in the order of the SPICE subcircuit.
     fn ports(&self) -> Vec<Port>;
 
-    /// The `.subckt` ... `.ends` block.
+    /// The `.subckt` ... `.ends` block of this cell alone.
     fn spice(&self) -> String;
+
+    /// The cells that this one instantiates, each listed once. Their
+    /// subcircuits go into this cell's SPICE view ahead of its own.
+    fn children(&self) -> Vec<&dyn Cell> {
+        Vec::new()
+    }
 }
 
 /// A cell with a layout, which also yields GDS and LEF views. A cell that

@@ -33,7 +33,7 @@ impl Views {
     pub fn build(cell: &dyn Drawn, source: &str, out: &Path) -> Result<Views, String> {
         let layout = cell.layout()?;
         let name = cell.name();
-        let mut views = Views::schematic(cell, source, out);
+        let mut views = Views::schematic(cell, source, out)?;
         views.files.push((out.join("lef").join(format!("{name}.lef")), lef::write(cell, &layout, source)?.into_bytes()));
         views.files.push((out.join("gds").join(format!("{name}.gds")), gds::write(name, &layout)?));
         Ok(views)
@@ -41,9 +41,9 @@ impl Views {
 
     /// The SPICE view alone, in cells/ under `out`, for a cell that has no
     /// layout yet.
-    pub fn schematic(cell: &dyn Cell, source: &str, out: &Path) -> Views {
+    pub fn schematic(cell: &dyn Cell, source: &str, out: &Path) -> Result<Views, String> {
         let path = out.join("cells").join(format!("{}.spice", cell.name()));
-        Views { files: vec![(path, spice::write(cell, source).into_bytes())] }
+        Ok(Views { files: vec![(path, spice::write(cell, source)?.into_bytes())] })
     }
 
     /// Takes in the views of another cell, so that all are written or none.

@@ -1,0 +1,24 @@
+* startup    supply current of active_inductor 50 us after a VDD ramp with no operating point
+Vdd    vdd   0  dc {vdd} pwl(0 0 10u {vdd})
+Xdut   p n vcm trim0 trim1 trim2 trim3 trim4 trim5 rtest vdd 0 active_inductor
+Vtrim0 trim0 0  0
+Vtrim1 trim1 0  0
+Vtrim2 trim2 0  0
+Vtrim3 trim3 0  0
+Vtrim4 trim4 0  0
+Vtrim5 trim5 0  0
+Irtest 0     rtest 0
+* ideal bench buffer that copies VCM; both ports are held there
+Ebuf   buf   0  vcm 0 1
+Vholdn buf   n  0
+Vholdp buf   p  0
+.include $ROOT/bench/trim_table.inc
+.control
+tran 50n 60u uic
+meas tran supply_late find i(vdd) at=60u
+if $trim_found >= 0
+  let idd_ua = -supply_late * 1e6
+  echo "idd_ua = $&idd_ua"
+end
+.endc
+.end

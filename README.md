@@ -8,7 +8,7 @@ The project runs on a Debian machine with ngspice, Magic, Netgen, KLayout, OpenR
 
 | command | what it does |
 |---|---|
-| `make views` | the main job: builds the tool and writes `cells/inductor_core.spice`, `lef/inductor_core.lef` and `gds/inductor_core.gds` from `sizing/inductor_core.toml`, and `cells/constant_gm_bias.spice` from `sizing/constant_gm_bias.toml` |
+| `make views` | the main job: builds the tool and writes `cells/inductor_core.spice`, `lef/inductor_core.lef` and `gds/inductor_core.gds` from `sizing/inductor_core.toml`, `cells/constant_gm_bias.spice` from `sizing/constant_gm_bias.toml`, and `cells/active_inductor.spice` from those two and `sizing/active_inductor.toml` |
 | `make test` | the tests: `cargo test`, fresh tables, sizes, trim table and views under `build/`, the model check, then `signoff run signoff/spoolsizer.toml` whole, and the pending list |
 | `make tables` | sweeps the kit's transistors and passives in ngspice into `build/tables` (`spoolsizer characterize`) |
 | `make sizing` | sizes the core for 10 uH, 2 pF and 1 to 10 MHz from those tables and rewrites `sizing/inductor_core.toml` (`spoolsizer size`) |
@@ -25,7 +25,7 @@ The project runs on a Debian machine with ngspice, Magic, Netgen, KLayout, OpenR
 
 `spoolsizer trim` measures the bias's replica resistor at tt and 27 C in ngspice and writes the table that maps RTEST to the trim code, with the output branch and replica core device that the bias benches use. The bias itself, its trim and its benches are described in the constant_gm_bias datasheet.
 
-`spoolsizer views --sizing DIR --out OUT` reads one sizing file a cell from DIR (default `sizing`) and writes every view under OUT, in `cells/`, `lef/` and `gds/`. The default OUT is the current folder, so `make views` rewrites the committed SPICE and LEF views; `gds/` is not committed. `constant_gm_bias` has no layout yet, so it gets its SPICE view only. All views are written or none: each goes to a temporary file first, and on any failure the old views are left as they were. A size is refused with the file and line that hold it when it is off the 5 nm grid, below a rule of the kit, or larger than the block's area limit of 30000 um2 allows for a single device. `spoolsizer --help` lists the commands and their options.
+`spoolsizer views --sizing DIR --out OUT` reads one sizing file a cell from DIR (default `sizing`) and writes every view under OUT, in `cells/`, `lef/` and `gds/`. The default OUT is the current folder, so `make views` rewrites the committed SPICE and LEF views; `gds/` is not committed. `constant_gm_bias` and `active_inductor` have no layout yet, so they get their SPICE views only, and the view of `active_inductor` holds its subcells' subcircuits once each. All views are written or none: each goes to a temporary file first, and on any failure the old views are left as they were. A size is refused with the file and line that hold it when it is off the 5 nm grid, below a rule of the kit, or larger than the block's area limit of 30000 um2 allows for a single device. `spoolsizer --help` lists the commands and their options.
 
 ## 2 Tools the project needs
 
@@ -51,10 +51,10 @@ The repository is arranged as listed in the following table.
 
 | path | contents |
 |---|---|
-| `src/` | the tool: `pdk` (layers and rule values), `device` (Nfet, Pfet, MimCap, PolyResistor, DiffusionResistor, GuardRing, DeepNwell), `cell` (InductorCore, ConstantGmBias), `trim` (the trim law and its table), `view` (SPICE, GDS, LEF), `ngspice` (batch runs and their output), `characterize` (sweep decks and tables), `sizing` (the solver and its check), `model` (the small-signal network, Z(s), its poles and the reference's first-order form) |
+| `src/` | the tool: `pdk` (layers and rule values), `device` (Nfet, Pfet, MimCap, PolyResistor, DiffusionResistor, GuardRing, DeepNwell), `cell` (InductorCore, ConstantGmBias, ActiveInductor), `trim` (the trim law and its table), `view` (SPICE, GDS, LEF), `ngspice` (batch runs and their output), `characterize` (sweep decks and tables), `sizing` (the solver and its check), `model` (the small-signal network, Z(s), its poles and the reference's first-order form) |
 | `sizing/` | device sizes that the cells read, written by `spoolsizer size` |
 | `cells/`, `lef/` | generated SPICE and LEF views, committed |
-| `bench/` | ngspice decks, sign-off's bias benches, the generated trim table and the TC study |
+| `bench/` | ngspice decks, sign-off's benches of the bias and the block, the generated trim table and the TC study |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheets and the project's design-review table |
 | `tests/` | integration tests, their cases and the planted faults of sign-off (`tests/faults`) |
