@@ -10,17 +10,17 @@
 Vcap  top 0 dc 0 ac 1
 XC1   top 0 sky130_fd_pr__cap_mim_m3_1 W=31.475 L=31.475
 
-* Rz at its length, and at twice it for the sheet resistance
+* Rz at its length, and at twice it for the slope over length
 Vrz   a 0 dc 1
-XRZ   a 0 0 sky130_fd_pr__res_high_po_1p41 L=2
+XRZ   a 0 0 sky130_fd_pr__res_high_po_1p41 L=6
 Vlong b 0 dc 1
-XRL   b 0 0 sky130_fd_pr__res_high_po_1p41 L=4
+XRL   b 0 0 sky130_fd_pr__res_high_po_1p41 L=12
 
 .control
 op
 let rz = -1/i(vrz)
 let rlong = -1/i(vlong)
-let ohm_per_um = (rlong - rz)/2
+let ohm_per_um = (rlong - rz)/6
 echo "rz_ohm = $&rz"
 echo "rz_ohm_per_um = $&ohm_per_um"
 ac lin 1 1meg 1meg

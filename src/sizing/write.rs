@@ -8,9 +8,10 @@ use crate::characterize::table::{PassiveCorner, Tables};
 use crate::sizing::{Sizing, MIM, PASSIVE_LIBRARY};
 use crate::units::Nm;
 
-/// Rz stays at the drawn 0.74 kOhm, which the level shifter is designed
-/// with; it scales with L once the shifter is sized with it.
-pub const SERIES_RESISTOR: (&str, f64, f64) = ("res_high_po", 1.41, 2.0);
+/// Rz of about 1.66 kOhm, the value with which the kick bench of the block
+/// with its resistor level shifters settles at every locked corner. It is
+/// not solved for yet, so a different target needs a new value.
+pub const SERIES_RESISTOR: (&str, f64, f64) = ("res_high_po", 1.41, 6.0);
 
 /// Side of a square MIM capacitor of the target value, from the value the
 /// characterisation measured on its own square, on the 5 nm grid.
