@@ -61,12 +61,13 @@ the core and the bias subcircuits once each ahead of the block's own.
 ==========================
 
 The block has no layout yet. Its benches hold N at an ideal bench buffer
-that copies VCM (and P there at DC only through 1 kH in the ac bench),
-calibrate the trim at 27 C through RTEST and then run at their own
-temperature. The following table gives the figures of ``signoff run`` on
-the committed netlists (2026-12-24, run on the working tree that became the
-commit adding this datasheet), the least and greatest over the five locked
-corners at -40, 27 and 125 C.
+that copies VCM (and P there at DC only, through 1 kH, in the ac and kick
+benches), calibrate the trim at 27 C through RTEST and then run at their
+own temperature. The start-up and kick benches start from a VDD ramp with
+no operating point, and the kick is 10 nA for 5 ns into P, 10 us after the
+ramp ends. The following table gives the figures of ``signoff run`` in
+``.ci/run`` on a clean clone of commit 33e18be (2026-12-24), the least and
+greatest over the five locked corners at -40, 27 and 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -78,18 +79,18 @@ corners at -40, 27 and 125 C.
      - status
    * - inductance_5mhz (uH)
      - 6.5 to 13.5
-     - 10.19 (ff_hot, -40 C)
-     - 16.60 (ss_cold, 125 C)
+     - 10.17 (ff_hot, -40 C)
+     - 16.41 (ss_cold, 125 C)
      - missed at 6 of 15 points
    * - phase_1_10mhz (degrees)
      - at least 45
-     - 45.24 (ss_cold, 125 C)
-     - 74.35
-     - met
+     - 44.97 (ss_cold, 125 C)
+     - 73.86
+     - missed at 1 of 15 points
    * - q_peak
      - at least 2
-     - 5.82 (ss_cold, 125 C)
-     - 71.88
+     - 3.79 (ss_cold, 125 C)
+     - 14.20
      - met
    * - supply_current at 1.8 V (uA)
      - at most 500
@@ -98,8 +99,13 @@ corners at -40, 27 and 125 C.
      - met
    * - startup_current (uA)
      - at least 50
-     - 76.4 (ff_hot, 125 C)
-     - 357.1
+     - 235.8 (ss_cold, -40 C)
+     - 370.7
+     - met
+   * - stability_port (late peak over early peak on M)
+     - at most 0.1
+     - 0.0003
+     - 0.0056 (ss_cold, -40 C)
      - met
    * - block_vcm_supply_gain
      - at most 0.05
@@ -107,14 +113,16 @@ corners at -40, 27 and 125 C.
      - 0.216 (ss_cold, 125 C)
      - missed at every point
 
-The block gives 12.66 uH at tt and 27 C against the 10 uH that the core was
+The block gives 12.60 uH at tt and 27 C against the 10 uH that the core was
 sized for. The sizing counts each core's own capacitance on X, but not the
 X sources and the level shifter of the block, whose 5 pF bypass also
 divides the swing of G2 by the capacitance of M2's gate, so the sizing must
-be repeated against the block. VCM follows VDD by about a tenth, because the
-replica's PMOS source feeds a stack of diodes of a few kOhm. At ff_hot the
-start-up transient ends 50 us after the ramp at 76.4 uA (125 C) and 351.2
-uA (27 C), against 364.6 and 300.1 uA at the operating point, which
-suggests that the block does not settle there. The kick bench, the pole
-check of the block and the faults halved_capacitor and
-series_resistor_removed are not built yet, so stability is not judged.
+be repeated against the block. The same excess takes the phase at ss_cold
+and 125 C 0.03 degrees below 45. VCM follows VDD by about a tenth, because
+the replica's PMOS source feeds a stack of diodes and a resistor of some
+tens of kOhm. With the core's first Rz of 0.74 kOhm the kick bench found M
+in a limit cycle at every point and the start-up bench ended away from the
+operating point at ff_hot. Rz of 1.66 kOhm settles both, and with Rz shorted
+(the fault series_resistor_removed) the kick row fails again and sign-off
+reports the fault caught. The kick inside the ladder, the block's pole
+check and the fault halved_capacitor are not built yet.

@@ -140,7 +140,7 @@ table lists the devices of ``cells/constant_gm_bias.spice``.
 
 The composite measures 5656.3 ohm at tt and 27 C in the combined library,
 about half in each part, and the resistor was sized so that the replica
-core device of section 5 has its design gm of 1.2314 mS at the nominal code
+core device of section 5 has its design gm of 1.2313 mS at the nominal code
 32 (``spoolsizer trim``, 2026-12-24). Two tests hold figures to a hand calculation.
 The beta multiplier's equation Vgs1 - Vgs2 = n I R, with Vgs from the
 committed tt table and n = 1.44 from its steepest gm/ID, gives 7.51 uA
@@ -164,7 +164,7 @@ includes. The table follows from the constant-gm law: gm of MN1 goes as
 design density (tt, 27 C tables), so the code that restores gm for a
 resistance R is 112 (R / 5656.3 ohm)^(1 / 0.919) - 80, rounded. The trimmed
 current spans 0.714 to 1.277 of its nominal value in steps of at most
-1.25 %, which moves L by at most 2.3 %, and RTEST spans 4127.7 to 7103.5
+1.25 %, which moves L by at most 2.3 %, and RTEST spans 4127.7 to 7103.6
 ohm, 0.730 to 1.256 of nominal, which covers the res_xhigh_po sheet at
 +-15 %. A resistance outside the table is refused, and a bench then prints
 no figure, so its row fails. The following table maps RTEST to the code.
@@ -182,12 +182,12 @@ no figure, so its row fails. The following table maps RTEST to the code.
      - 4175.4
    * - 1
      - 4175.4
-     - 4223.1
+     - 4223.0
    * - 2
-     - 4223.1
-     - 4270.7
+     - 4223.0
+     - 4270.6
    * - 3
-     - 4270.7
+     - 4270.6
      - 4318.2
    * - 4
      - 4318.2
@@ -203,9 +203,9 @@ no figure, so its row fails. The following table maps RTEST to the code.
      - 4508.0
    * - 8
      - 4508.0
-     - 4555.4
+     - 4555.3
    * - 9
-     - 4555.4
+     - 4555.3
      - 4602.6
    * - 10
      - 4602.6
@@ -245,9 +245,9 @@ no figure, so its row fails. The following table maps RTEST to the code.
      - 5167.0
    * - 22
      - 5167.0
-     - 5213.8
+     - 5213.7
    * - 23
-     - 5213.8
+     - 5213.7
      - 5260.5
    * - 24
      - 5260.5
@@ -341,9 +341,9 @@ no figure, so its row fails. The following table maps RTEST to the code.
      - 6647.2
    * - 54
      - 6647.2
-     - 6692.9
+     - 6693.0
    * - 55
-     - 6692.9
+     - 6693.0
      - 6738.7
    * - 56
      - 6738.7
@@ -356,19 +356,19 @@ no figure, so its row fails. The following table maps RTEST to the code.
      - 6875.7
    * - 59
      - 6875.7
-     - 6921.3
+     - 6921.4
    * - 60
-     - 6921.3
+     - 6921.4
      - 6966.9
    * - 61
      - 6966.9
      - 7012.5
    * - 62
      - 7012.5
-     - 7058.0
+     - 7058.1
    * - 63
-     - 7058.0
-     - 7103.5
+     - 7058.1
+     - 7103.6
 
 .. trim table ends
 
@@ -379,7 +379,7 @@ The cell has no layout yet, so its rows are met on the schematic and are
 listed under ``spoolsizer:spec:bias_*`` in ``signoff/pending``. Each bench
 first calibrates the code at 27 C through RTEST and then runs at its own
 temperature. The following table gives the figures of ``signoff run`` in
-``.ci/run`` on a clean clone of commit 53e2487 (2026-12-24). bias_gm is the gm
+``.ci/run`` on a clean clone of commit 33e18be (2026-12-24). bias_gm is the gm
 of a replica core device (the core's M2, 288 / 1 um in 24 fingers, fed from a
 copy of the PMOS source on X on VBP) over its design value, bias_startup the
 output current 50 us after a 10 us VDD ramp with no operating point over its
@@ -415,7 +415,7 @@ operating-point value, and bias_supply the cell's own supply current.
      - 33.2, 38.9, 47.4
    * - fs
      - 32
-     - 1.013, 1.004, 0.971
+     - 1.014, 1.004, 0.971
      - 1.000 at each
      - 33.7, 39.3, 47.8
 

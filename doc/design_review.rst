@@ -32,17 +32,18 @@ keeps it open is named.
        rows stability_port and stability_ladder, fault
        series_resistor_removed.
      - Rz is in ``inductor_core`` and LVS of ``signoff run`` holds the layout
-       to it. The pole check of ``make model-check`` runs on the core with
-       bench bias and finds a right-half-plane pair near 30 to 43 MHz at
-       tt, ss_cold and ff_hot with Rz = 0.74 kOhm and V1 driven by a current
-       source. A one-off transient of the tt bench with a 1 uA, 5 ns kick
-       into V1 (2026-12-24, not kept in the project) left V1 swinging
-       between 1.18 and 1.65 V after 1.2 us. The check's study puts the pair in the left half plane with Rz
-       near four times that value. The miss is listed as
-       ``review:check:stability_poles``. The kick rows and the fault are not
-       covered yet (``spoolsizer:spec:stability_port*``,
-       ``spoolsizer:spec:stability_ladder*`` and
-       ``review:fault:series_resistor_removed``).
+       to it. With the first Rz of 0.74 kOhm the pole check of ``make
+       model-check`` found a right-half-plane pair near 30 to 43 MHz in the
+       core with V1 driven by a current source, and the block's port kick
+       bench found M in a limit cycle at every point. With Rz of 1.66 kOhm
+       every predicted pole of the core lies in the left half plane at tt,
+       ss_cold and ff_hot (Impedance model datasheet, section 3), and the
+       row stability_port is met on the schematic, ring ratio at most
+       0.0056 (active_inductor datasheet, section 3). The fault
+       series_resistor_removed, which returns C1 to V2 directly, is caught
+       by that row. The ladder's kick row is not covered yet
+       (``spoolsizer:spec:stability_ladder*``), nor the block's own pole
+       check (``review:check:stability_poles``).
    * - R2
      - A level shift of 0.15 V gives gds1 near 24 uS and a phase at 1 MHz of
        33 to 37 degrees at tt; reaching gX = 4 uS by length alone pulls the
@@ -114,14 +115,13 @@ keeps it open is named.
        take 50 to 60 minutes in series.
      - note
      - Measure the run time at the first landing and keep benches lean.
-     - Measured with ``time`` on a clean clone of commit 53e2487 (the core
-       cell, the characterisation tables, the sizing, the model check and
-       the constant-gm bias with its benches and fault), with an empty
-       HOME, on 2026-12-24: ``CI=true bash .ci/run`` took 3 min 37 s, of
-       which the 16 ngspice runs of the tables took 37.7 s. A second
-       ``signoff run`` of a clean clone of commit 637c007 took 43.5 s on
-       its own. It will
-       grow with the benches of the symmetric block.
+     - Measured with ``time`` on a clean clone of commit 33e18be (the core
+       cell, the characterisation tables, the sizing, the model check, the
+       constant-gm bias and the symmetric block on the schematic with their
+       benches and two faults), with an empty HOME, on 2026-12-24:
+       ``CI=true bash .ci/run`` took 7 min 3 s, of which the 16 ngspice
+       runs of the tables took 38.2 s and the two faults of ``signoff run``
+       178 s. It will grow with the ladder's benches and the layout.
    * - R10
      - A VCM placed for equal margin to both rails moves by half of any
        supply change, which leaves the ladder 6.1 dB of rejection at 1 MHz
@@ -142,11 +142,12 @@ keeps it open is named.
      - The shifter and Rz are designed together, as a resistor shifter
        bypassed by a MIM capacitor, with the port kick bench and the pole
        check on the result.
-     - Not covered yet. The issue "Symmetric active inductor on schematic,
-       with its first benches and faults" designs the shifter with Rz and
-       adds the kick bench (``brief:cell:active_inductor``,
-       ``spoolsizer:spec:stability_port*`` and
-       ``review:check:stability_poles``).
+     - The block uses a resistor shifter bypassed by 5 pF of MIM, and the
+       port kick bench, run from a VDD ramp with no operating point, settles
+       at every locked corner and temperature with Rz of 1.66 kOhm (ring
+       ratio at most 0.0056). The block is on the schematic only
+       (``spoolsizer:spec:stability_port*``), and its pole check is not
+       written yet (``review:check:stability_poles``).
    * - R12
      - The cold headroom corner is fs, not ss: at -40 C and 1.71 V with gm
        held, 0.188 V is left to each of the PMOS source and the NMOS sink.

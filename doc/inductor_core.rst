@@ -144,12 +144,12 @@ lists the sizes.
      -
    * - RZ
      - 1.41
-     - 2
+     - 6
      -
 
-Rz stays at the 0.74 kOhm of finding R1. It is to be designed together
-with the level shifter of ``active_inductor``, and is not sized by the
-solver.
+Rz is 1.66 kOhm, the value with which the port kick of ``active_inductor``
+with its resistor level shifters settles at every locked corner. The
+solver does not size Rz, so a different target needs a new value.
 
 The values of the two passives at tt and 27 C are given in the following
 table. Each was simulated with ``make passives`` (ngspice 45, combined
@@ -168,8 +168,8 @@ the model parameters.
    * - Rz, slope over length
      - 230.3 ohm/um
      - 319.8 ohm/sq / 1.41 um = 226.8 ohm/um
-   * - Rz at L = 2 um
-     - 738.5 ohm
+   * - Rz at L = 6 um
+     - 1659.7 ohm
      - not calculated; the contact resistance of the heads is in the model only
 
 5 Layout
@@ -183,8 +183,8 @@ right of the deep n-well, and the trunks run to the pins at the top edge. C1
 lies right of the channel with X brought to its top plate in met4. Rz lies
 below C1 and joins C1's bottom plate in met3.
 
-The cell measures 120.445 by 44.635 um, 5376.1 um2. That area is the figure
+The cell measures 120.445 by 48.635 um, 5857.8 um2. That area is the figure
 ``inductor_core.area_um2`` of ``signoff run signoff/spoolsizer.toml`` in
-``.ci/run`` on a clean clone of commit 5817258 (2026-12-24), and that run
+``.ci/run`` on a clean clone of commit 33e18be (2026-12-24), and that run
 also passed Magic's full DRC, the KLayout deck with front-end, back-end and
 grid rules, and netgen LVS with ports and device sizes.

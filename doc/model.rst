@@ -54,7 +54,7 @@ corners' process, temperature and supply and typical passives. It fails
 when |Z| or the phase differs from ngspice by more than 15 % at any of the
 21 points, unless the miss is listed in ``signoff/pending`` under
 ``brief:check:model_agreement``. The following table gives the largest
-differences of its run in ``.ci/run`` on a clean clone of commit 5817258
+differences of its run in ``.ci/run`` on a clean clone of commit 33e18be
 (2026-12-24), together with those of the reference's first-order form
 (section 4), which gate nothing.
 
@@ -68,25 +68,25 @@ differences of its run in ``.ci/run`` on a clean clone of commit 5817258
      - phase, form (2.5)
    * - tt, 27 C, 1.8 V
      - -0.08 %
-     - +0.02 %
-     - -5.41 %
-     - +1.97 %
+     - +0.01 %
+     - -3.96 %
+     - +7.73 %
    * - ss_cold, -40 C, 1.71 V
-     - -0.10 %
-     - -0.07 %
-     - -4.93 %
-     - +2.03 %
+     - -0.18 %
+     - -0.23 %
+     - -3.65 %
+     - +7.47 %
    * - ff_hot, 125 C, 1.89 V
-     - -0.06 %
-     - +0.22 %
-     - -6.52 %
-     - +1.94 %
+     - +0.16 %
+     - +0.57 %
+     - -4.80 %
+     - +8.35 %
 
-The model is within 0.22 % everywhere, and the first-order form within
-6.5 %, largest at 10 MHz. In the same run the model's elimination and its
-evaluation at the 21 points took 13.9 to 22.5 us per corner, against 2.87
-to 5.02 ms for ngspice's ac of the same points (ngspice's own analysis
-time, model loading excluded), a ratio of 0.004 to 0.005.
+The model is within 0.57 % everywhere, and the first-order form within
+8.4 %, largest at 10 MHz, since it leaves out Rz. In the same run the
+model's elimination and its evaluation at the 21 points took 13.8 to 22.1 us per
+corner, against 1.59 to 3.50 ms for ngspice's ac of the same points (ngspice's
+own analysis time, model loading excluded), a ratio of 0.005 to 0.009.
 
 3 Poles
 =======
@@ -94,44 +94,46 @@ time, model loading excluded), a ratio of 0.004 to 0.005.
 Any pole in the right half plane at a corner fails the check, unless it is
 listed under ``review:check:stability_poles``. With Rz shorted the poles
 are printed as a study that gates nothing, and so is the largest real part
-with V1 open for Rz at 0.5 to 8 times its drawn 0.74 kOhm. The following
-table gives the complex pole pair with V1 open from the same run, which
-lies in the right half plane at every corner. With V1 held every pole is
-real and in the left half plane (the lowest at -0.19 to -0.24 MHz).
+with V1 open for Rz at 0.5 to 8 times its drawn value. Rz is 1.66 kOhm, the
+value with which the block's port kick settles at every locked corner
+(active_inductor datasheet, section 3). The following table gives the
+complex pole pair with V1 open from the same run, with Rz in place and
+shorted, and the largest real part with Rz halved and doubled. With V1 held
+every pole is in the left half plane (the lowest at -0.19 to -0.24 MHz).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - Rz = 0.74 kOhm (MHz)
+     - Rz = 1.66 kOhm (MHz)
      - Rz shorted (MHz)
+     - largest real part, Rz x0.5 (MHz)
      - largest real part, Rz x2 (MHz)
-     - largest real part, Rz x4 (MHz)
    * - tt
-     - +2.88 +- j36.93
-     - +6.32 +- j34.54
-     - -0.52
-     - -2.56
+     - -1.30 +- j41.45
+     - +6.32 +- j34.53
+     - +2.45
+     - -1.45
    * - ss_cold
-     - +3.08 +- j42.98
+     - -1.85 +- j49.61
      - +7.49 +- j39.70
-     - -1.06
-     - -0.46
+     - +2.54
+     - +1.21
    * - ff_hot
-     - +2.59 +- j29.80
+     - -0.41 +- j32.41
      - +4.95 +- j28.28
-     - +0.18
-     - -3.34
+     - +2.29
+     - -3.26
 
-The core as sized therefore oscillates near 30 to 43 MHz when a current
-source drives V1 and V2 is held, and the simulated phase of Z passes 90
-degrees between 6 and 9 MHz at every corner, so Re(Z) is negative in the
-top of the band. Rz near four times its drawn value moves
-the pair into the left half plane at all three corners, and eight times
-moves it back. Rz is to be designed together with the level shifter of the
-symmetric block, whose own devices and the capacitance at Y and M move
-these poles, so the miss stays listed under
-``review:check:stability_poles``.
+With Rz in place every pole lies in the left half plane at all three
+corners, so the core with V1 driven by a current source and V2 held is
+stable. The pair is least damped at ff_hot, 0.41 MHz from the axis. With
+Rz shorted the pair lies near 28 to 40 MHz in the right half plane at every
+corner, which is finding R1. The window is narrow: half of Rz leaves the
+pair in the right half plane, and twice Rz already does so at ss_cold.
+Where the block's level shifters and its own bias move these poles is
+judged by the block's kick bench, and the block's own pole check is not
+written yet (``review:check:stability_poles``).
 
 4 First-order form of the reference
 ===================================

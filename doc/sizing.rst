@@ -104,7 +104,7 @@ each temperature of the supply row.
 The committed ``sizing/inductor_core.toml`` was written by
 ``spoolsizer size --inductance 10u --capacitance 2p --band 1meg,10meg``
 (``make sizing``, run on 2026-12-24 from the tables of ``make tables``).
-``.ci/run`` on a clean clone of commit 5817258 solved it again from fresh
+``.ci/run`` on a clean clone of commit 33e18be solved it again from fresh
 tables, and sign-off's rebuilt check found the file unchanged. The
 following table gives the sizes and the design point at tt, 27 C and 1.8 V.
 
@@ -122,21 +122,21 @@ following table gives the sizes and the design point at tt, 27 C and 1.8 V.
      - 192 / 4
      - 16
      - 56.44
-     - 0.9526
+     - 0.9525
      - 16.88
      - 0.464
    * - M2
      - 288 / 1
      - 24
      - 56.44
-     - 1.2314
+     - 1.2313
      - 21.82
      - 0.567
    * - M3
      - 288 / 1
      - 24
      - 56.44
-     - 1.2218
+     - 1.2217
      - 21.65
      - 1.192
    * - PMOS source on X
@@ -148,7 +148,7 @@ following table gives the sizes and the design point at tt, 27 C and 1.8 V.
      - 0.466
 
 The level shift is 0.46 V and the capacitor is 31.475 um square. C_X is
-0.921 pF, of which 0.051 pF was found by the simulation beyond the tables'
+0.921 pF, of which 0.050 pF was found by the simulation beyond the tables'
 formula. The following table gives the margins that the same run printed,
 each at its worst corner.
 
@@ -202,11 +202,15 @@ each at its worst corner.
      - ss, 125 C
 
 The ngspice check of the same run gave gm1, gm2 and gm3 within 0.12 % of
-the tables and C_X of 0.872 pF from the ac against 0.821 pF from the
+the tables and C_X of 0.871 pF from the ac against 0.821 pF from the
 formula, without the source's 0.049 pF. Equation (2.1) with the op's gm
-values and that C_X gave 4.992 uH per core, 0.16 % below 5 uH. The figures of the block itself
-(inductance, phase and Q over corners) come from the benches of
-``active_inductor``, which is not built yet.
+values and that C_X gave 4.992 uH per core, 0.16 % below 5 uH.
+
+The block itself gives 12.60 uH at tt and 27 C on the schematic
+(active_inductor datasheet, section 3), because its X sources and level
+shifters add capacitance on X and divide the swing of G2, which this
+sizing does not count. The sizing must be repeated against the block, and
+until then its margins of L hold for the core alone.
 
 4 Characterisation tables
 =========================
