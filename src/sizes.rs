@@ -9,7 +9,7 @@ use std::path::{Path, PathBuf};
 use serde::de::{self, Deserializer, Visitor};
 use serde::Deserialize;
 
-use crate::device::{Size, SizeError, BLOCK_AREA_MAX};
+use crate::device::{Nfet, Pfet, PolyKind, PolyResistor, Size, SizeError, BLOCK_AREA_MAX};
 use crate::pdk;
 use crate::units::Nm;
 
@@ -88,6 +88,11 @@ impl FetEntry {
     }
 }
 
+/// The line of a passive's width or length, as its check names it.
+pub fn plane_span(size: Size, width: &toml::Spanned<Micrometres>, length: &toml::Spanned<Micrometres>) -> Range<usize> {
+    if size == Size::Length { length.span() } else { width.span() }
+}
+
 /// A sizing file's text, with what is needed to point at a line of it.
 pub struct SizingText {
     pub path: PathBuf,
@@ -130,6 +135,38 @@ impl SizingText {
     /// Width, length and fingers of a fet entry, the lengths on the grid.
     pub fn fet(&self, entry: &FetEntry) -> Result<(Nm, Nm, u32), InputError> {
         Ok((self.length(&entry.width_um)?, self.length(&entry.length_um)?, *entry.fingers.get_ref()))
+    }
+
+    /// An nfet from its entry, checked against the kit.
+    pub fn nfet(&self, entry: &FetEntry) -> Result<Nfet, InputError> {
+        let (width, length, fingers) = self.fet(entry)?;
+        let device = Nfet { width, length, fingers };
+        device.check().map_err(|error| self.refused(error, |size| entry.span(size)))?;
+        Ok(device)
+    }
+
+    /// A pfet from its entry, checked against the kit.
+    pub fn pfet(&self, entry: &FetEntry) -> Result<Pfet, InputError> {
+        let (width, length, fingers) = self.fet(entry)?;
+        let device = Pfet { width, length, fingers };
+        device.check().map_err(|error| self.refused(error, |size| entry.span(size)))?;
+        Ok(device)
+    }
+
+    /// A poly resistor from its model, width and length entries, checked
+    /// against the kit.
+    pub fn poly_resistor(
+        &self,
+        model: &toml::Spanned<String>,
+        width: &toml::Spanned<Micrometres>,
+        length: &toml::Spanned<Micrometres>,
+    ) -> Result<PolyResistor, InputError> {
+        let kind = PolyKind::from_model(model.get_ref()).ok_or_else(|| {
+            self.error(&model.span(), format!("model '{}' is not res_high_po or res_xhigh_po", model.get_ref()))
+        })?;
+        let resistor = PolyResistor { kind, width: self.length(width)?, length: self.length(length)? };
+        resistor.check().map_err(|error| self.refused(error, |size| plane_span(size, width, length)))?;
+        Ok(resistor)
     }
 
     /// A device check's refusal, at the line of the size it names.

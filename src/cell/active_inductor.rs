@@ -2,7 +2,6 @@
 // active_inductor.rs    two cores, their shifters, sources and bias
 // ---------------------------------------------------------------------------
 
-use std::ops::Range;
 use std::path::Path;
 
 use serde::Deserialize;
@@ -10,8 +9,8 @@ use toml::Spanned;
 
 use crate::cell::constant_gm_bias::TRIM_PORTS;
 use crate::cell::{Cell, ConstantGmBias, InductorCore, Port, PortUse};
-use crate::device::{MimCap, Nfet, Pfet, PolyKind, PolyResistor, Size};
-use crate::sizes::{FetEntry, InputError, Micrometres, SizingText};
+use crate::device::{MimCap, Nfet, Pfet, PolyResistor};
+use crate::sizes::{plane_span, FetEntry, InputError, Micrometres, SizingText};
 use crate::view::spice;
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -114,22 +113,12 @@ impl ActiveInductor {
         let entries: ActiveFile = file.parse()?;
         file.kit(&entries.kit)?;
 
-        let nfet = |entry: &FetEntry| -> Result<Nfet, InputError> {
-            let (width, length, fingers) = file.fet(entry)?;
-            let device = Nfet { width, length, fingers };
-            device.check().map_err(|error| file.refused(error, |size| entry.span(size)))?;
-            Ok(device)
-        };
-        let pfet = |entry: &FetEntry| -> Result<Pfet, InputError> {
-            let (width, length, fingers) = file.fet(entry)?;
-            let device = Pfet { width, length, fingers };
-            device.check().map_err(|error| file.refused(error, |size| entry.span(size)))?;
-            Ok(device)
-        };
+        let nfet = |entry: &FetEntry| file.nfet(entry);
+        let pfet = |entry: &FetEntry| file.pfet(entry);
 
         // level shifter
         let entry = &entries.shifter;
-        let resistor = poly_resistor(file, &entry.resistor_model, &entry.resistor_width_um, &entry.resistor_length_um)?;
+        let resistor = file.poly_resistor(&entry.resistor_model, &entry.resistor_width_um, &entry.resistor_length_um)?;
         let capacitor =
             MimCap { width: file.length(&entry.capacitor_width_um)?, length: file.length(&entry.capacitor_length_um)? };
         capacitor.check().map_err(|error| {
@@ -148,31 +137,11 @@ impl ActiveInductor {
             source: pfet(&entry.source)?,
             m1: nfet(&entry.m1)?,
             m3: nfet(&entry.m3)?,
-            resistor: poly_resistor(file, &entry.resistor_model, &entry.resistor_width_um, &entry.resistor_length_um)?,
+            resistor: file.poly_resistor(&entry.resistor_model, &entry.resistor_width_um, &entry.resistor_length_um)?,
         };
 
         Ok(ActiveInductor { core, bias, shifter, x_source, port_source, y_sink, replica })
     }
-}
-
-/// A poly resistor from its model, width and length entries.
-fn poly_resistor(
-    file: &SizingText,
-    model: &Spanned<String>,
-    width: &Spanned<Micrometres>,
-    length: &Spanned<Micrometres>,
-) -> Result<PolyResistor, InputError> {
-    let kind = PolyKind::from_model(model.get_ref()).ok_or_else(|| {
-        file.error(&model.span(), format!("model '{}' is not res_high_po or res_xhigh_po", model.get_ref()))
-    })?;
-    let resistor = PolyResistor { kind, width: file.length(width)?, length: file.length(length)? };
-    resistor.check().map_err(|error| file.refused(error, |size| plane_span(size, width, length)))?;
-    Ok(resistor)
-}
-
-/// The line of a passive's width or length, as its check names it.
-fn plane_span(size: Size, width: &Spanned<Micrometres>, length: &Spanned<Micrometres>) -> Range<usize> {
-    if size == Size::Length { length.span() } else { width.span() }
 }
 
 // ---------------------------------------------------------------------------

@@ -9,9 +9,9 @@ use serde::Deserialize;
 use toml::Spanned;
 
 use crate::cell::{Cell, Port, PortUse};
-use crate::device::{DiffusionResistor, Nfet, Pfet, PolyKind, PolyResistor, Size, SizeError, BLOCK_AREA_MAX};
+use crate::device::{DiffusionResistor, Nfet, Pfet, PolyResistor, Size, SizeError, BLOCK_AREA_MAX};
 use crate::pdk;
-use crate::sizes::{FetEntry, InputError, Micrometres, SizingText, LENGTH_MAX};
+use crate::sizes::{plane_span, FetEntry, InputError, Micrometres, SizingText, LENGTH_MAX};
 use crate::units::{Nm, GRID};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -118,18 +118,8 @@ impl ConstantGmBias {
         let entries: BiasFile = file.parse()?;
         file.kit(&entries.kit)?;
 
-        let nfet = |entry: &FetEntry| -> Result<Nfet, InputError> {
-            let (width, length, fingers) = file.fet(entry)?;
-            let device = Nfet { width, length, fingers };
-            device.check().map_err(|error| file.refused(error, |size| entry.span(size)))?;
-            Ok(device)
-        };
-        let pfet = |entry: &FetEntry| -> Result<Pfet, InputError> {
-            let (width, length, fingers) = file.fet(entry)?;
-            let device = Pfet { width, length, fingers };
-            device.check().map_err(|error| file.refused(error, |size| entry.span(size)))?;
-            Ok(device)
-        };
+        let nfet = |entry: &FetEntry| file.nfet(entry);
+        let pfet = |entry: &FetEntry| file.pfet(entry);
 
         // beta multiplier
         let mirror = pfet(&entries.mirror)?;
@@ -138,17 +128,7 @@ impl ConstantGmBias {
 
         // composite resistor
         let entry = &entries.resistor;
-        let kind = PolyKind::from_model(entry.poly_model.get_ref()).ok_or_else(|| {
-            file.error(
-                &entry.poly_model.span(),
-                format!("model '{}' is not res_high_po or res_xhigh_po", entry.poly_model.get_ref()),
-            )
-        })?;
-        let poly_resistor =
-            PolyResistor { kind, width: file.length(&entry.poly_width_um)?, length: file.length(&entry.poly_length_um)? };
-        poly_resistor
-            .check()
-            .map_err(|error| file.refused(error, |size| plane_span(size, &entry.poly_width_um, &entry.poly_length_um)))?;
+        let poly_resistor = file.poly_resistor(&entry.poly_model, &entry.poly_width_um, &entry.poly_length_um)?;
         let diffusion_resistor = DiffusionResistor {
             width: file.length(&entry.diffusion_width_um)?,
             length: file.length(&entry.diffusion_length_um)?,
@@ -184,11 +164,6 @@ impl ConstantGmBias {
             source_diode,
         })
     }
-}
-
-/// The line of a resistor's width or length, as its check names it.
-fn plane_span(size: Size, width: &Spanned<Micrometres>, length: &Spanned<Micrometres>) -> Range<usize> {
-    if size == Size::Length { length.span() } else { width.span() }
 }
 
 /// MPT and the bit pfets from the trim section. A refused width is blamed

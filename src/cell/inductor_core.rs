@@ -20,10 +20,10 @@ use crate::device::deep_nwell::DeepNwell;
 use crate::device::guard_ring::{GuardRing, TapKind, RING_WIDTH};
 use crate::device::mimcap::BOTTOM_PLATE_MARGIN;
 use crate::device::nfet::NfetLayout;
-use crate::device::{MimCap, Nfet, PolyKind, PolyResistor, Size};
+use crate::device::{MimCap, Nfet, PolyResistor};
 use crate::geom::{self, Layout, Rect};
 use crate::pdk;
-use crate::sizes::{FetEntry, InputError, Micrometres, SizingText};
+use crate::sizes::{plane_span, FetEntry, InputError, Micrometres, SizingText};
 use crate::units::Nm;
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -76,12 +76,7 @@ impl InductorCore {
         let entries: CoreFile = file.parse()?;
         file.kit(&entries.kit)?;
 
-        let fet = |entry: &FetEntry| -> Result<Nfet, InputError> {
-            let (width, length, fingers) = file.fet(entry)?;
-            let device = Nfet { width, length, fingers };
-            device.check().map_err(|error| file.refused(error, |size| entry.span(size)))?;
-            Ok(device)
-        };
+        let fet = |entry: &FetEntry| file.nfet(entry);
         let m1 = fet(&entries.m1)?;
         let m2 = fet(&entries.m2)?;
         let m3 = fet(&entries.m3)?;
@@ -95,22 +90,10 @@ impl InductorCore {
         capacitor.check().map_err(|error| file.refused(error, |size| plane_span(size, &entry.width_um, &entry.length_um)))?;
 
         let entry = &entries.series_resistor;
-        let kind = PolyKind::from_model(entry.model.get_ref()).ok_or_else(|| {
-            file.error(&entry.model.span(), format!("model '{}' is not res_high_po or res_xhigh_po", entry.model.get_ref()))
-        })?;
-        let series_resistor =
-            PolyResistor { kind, width: file.length(&entry.width_um)?, length: file.length(&entry.length_um)? };
-        series_resistor
-            .check()
-            .map_err(|error| file.refused(error, |size| plane_span(size, &entry.width_um, &entry.length_um)))?;
+        let series_resistor = file.poly_resistor(&entry.model, &entry.width_um, &entry.length_um)?;
 
         Ok(InductorCore { m1, m2, m3, capacitor, series_resistor })
     }
-}
-
-/// The line of a passive's width or length, as its check names it.
-fn plane_span(size: Size, width: &Spanned<Micrometres>, length: &Spanned<Micrometres>) -> std::ops::Range<usize> {
-    if size == Size::Length { length.span() } else { width.span() }
 }
 
 // ---------------------------------------------------------------------------
@@ -385,7 +368,7 @@ mod tests {
             m2: fet(96000, 1000, 8),
             m3: fet(96000, 1000, 8),
             capacitor: MimCap { width: Nm(31500), length: Nm(31500) },
-            series_resistor: PolyResistor { kind: PolyKind::High, width: Nm(1410), length: Nm(2000) },
+            series_resistor: PolyResistor { kind: crate::device::PolyKind::High, width: Nm(1410), length: Nm(2000) },
         }
     }
 
