@@ -11,7 +11,7 @@ export PATH        := $(PATH):/root/.cargo/bin
 CARGO      ?= cargo
 SPOOLSIZER := target/release/spoolsizer
 JOBS       ?=
-TARGET     := --inductance 10u --capacitance 2p --band 1meg,10meg
+TARGET     := --inductance 9.5u --capacitance 2p --band 1meg,10meg --block sizing/active_inductor.toml
 TABLES     := build/tables/passives.table
 SOURCES    := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 

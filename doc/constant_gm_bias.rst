@@ -94,12 +94,12 @@ table lists the devices of ``cells/constant_gm_bias.spice``.
      - degenerated device
    * - RX, RXR
      - res_xhigh_po_2p85
-     - 2.85 / 3.89
+     - 2.85 / 4.015
      -
      - composite resistor and its replica
    * - RG, RGR
      - res_generic_nd
-     - 1 / 23.94
+     - 1 / 24.685
      -
      - composite resistor and its replica
    * - MS1
@@ -129,24 +129,24 @@ table lists the devices of ``cells/constant_gm_bias.spice``.
      - trim switches
    * - MNO, MNM
      - nfet_01v8
-     - 24 / 2
-     - 2
+     - 48 / 2
+     - 4
      - VBN diode and its mirror
    * - MPO
      - pfet_01v8
-     - 108 / 2
-     - 9
+     - 100 / 2
+     - 8
      - VBP diode
 
-The composite measures 5656.3 ohm at tt and 27 C in the combined library,
+The composite measures 5833.7 ohm at tt and 27 C in the combined library,
 about half in each part, and the resistor was sized so that the replica
-core device of section 5 has its design gm of 1.2313 mS at the nominal code
+core device of section 5 has its design gm of 1.4486 mS at the nominal code
 32 (``spoolsizer trim``, 2026-12-24). Two tests hold figures to a hand calculation.
 The beta multiplier's equation Vgs1 - Vgs2 = n I R, with Vgs from the
-committed tt table and n = 1.44 from its steepest gm/ID, gives 7.51 uA
-against 8.77 uA in the op, within the 20 % that the test allows, because
+committed tt table and n = 1.44 from its steepest gm/ID, gives 7.28 uA
+against 8.49 uA in the op, within the 20 % that the test allows, because
 MN2's body sits below its source. The composite's TC in libs.tech/ngspice
-is +49 ppm/K from ngspice at -40 and 125 C, against +29 ppm/K from the
+is +48 ppm/K from ngspice at -40 and 125 C, against +30 ppm/K from the
 parts' TCs in the passive table weighted by their resistance. The parts
 nearly cancel, so the test holds that difference within 20 % of the parts'
 weighted magnitude of 1402 ppm/K, and each part alone within 20 % of its
@@ -160,12 +160,12 @@ at RTEST with 10 uA forced at 27 C, looked up in a fixed table, and then held
 over temperature. ``spoolsizer trim`` writes the table into the following
 section and into ``bench/trim_table.inc``, which every bench of the bias
 includes. The table follows from the constant-gm law: gm of MN1 goes as
-1 / R, and the core device follows its current as gm ~ I^0.919 at its
+1 / R, and the core device follows its current as gm ~ I^0.927 at its
 design density (tt, 27 C tables), so the code that restores gm for a
-resistance R is 112 (R / 5656.3 ohm)^(1 / 0.919) - 80, rounded. The trimmed
+resistance R is 112 (R / 5833.7 ohm)^(1 / 0.927) - 80, rounded. The trimmed
 current spans 0.714 to 1.277 of its nominal value in steps of at most
-1.25 %, which moves L by at most 2.3 %, and RTEST spans 4127.7 to 7103.6
-ohm, 0.730 to 1.256 of nominal, which covers the res_xhigh_po sheet at
+1.25 %, which moves L by at most 2.3 %, and RTEST spans 4245.8 to 7340.4
+ohm, 0.728 to 1.258 of nominal, which covers the res_xhigh_po sheet at
 +-15 %. A resistance outside the table is refused, and a bench then prints
 no figure, so its row fails. The following table maps RTEST to the code.
 
@@ -178,197 +178,197 @@ no figure, so its row fails. The following table maps RTEST to the code.
      - RTEST from (ohm)
      - to (ohm)
    * - 0
-     - 4127.7
-     - 4175.4
+     - 4245.8
+     - 4295.3
    * - 1
-     - 4175.4
-     - 4223.0
+     - 4295.3
+     - 4344.8
    * - 2
-     - 4223.0
-     - 4270.6
+     - 4344.8
+     - 4394.2
    * - 3
-     - 4270.6
-     - 4318.2
+     - 4394.2
+     - 4443.5
    * - 4
-     - 4318.2
-     - 4365.7
+     - 4443.5
+     - 4492.8
    * - 5
-     - 4365.7
-     - 4413.2
+     - 4492.8
+     - 4542.1
    * - 6
-     - 4413.2
-     - 4460.6
+     - 4542.1
+     - 4591.3
    * - 7
-     - 4460.6
-     - 4508.0
+     - 4591.3
+     - 4640.5
    * - 8
-     - 4508.0
-     - 4555.3
+     - 4640.5
+     - 4689.6
    * - 9
-     - 4555.3
-     - 4602.6
+     - 4689.6
+     - 4738.7
    * - 10
-     - 4602.6
-     - 4649.9
+     - 4738.7
+     - 4787.8
    * - 11
-     - 4649.9
-     - 4697.1
+     - 4787.8
+     - 4836.8
    * - 12
-     - 4697.1
-     - 4744.3
+     - 4836.8
+     - 4885.8
    * - 13
-     - 4744.3
-     - 4791.4
+     - 4885.8
+     - 4934.7
    * - 14
-     - 4791.4
-     - 4838.5
+     - 4934.7
+     - 4983.6
    * - 15
-     - 4838.5
-     - 4885.5
+     - 4983.6
+     - 5032.5
    * - 16
-     - 4885.5
-     - 4932.5
+     - 5032.5
+     - 5081.3
    * - 17
-     - 4932.5
-     - 4979.5
+     - 5081.3
+     - 5130.1
    * - 18
-     - 4979.5
-     - 5026.4
+     - 5130.1
+     - 5178.9
    * - 19
-     - 5026.4
-     - 5073.3
+     - 5178.9
+     - 5227.6
    * - 20
-     - 5073.3
-     - 5120.2
+     - 5227.6
+     - 5276.3
    * - 21
-     - 5120.2
-     - 5167.0
+     - 5276.3
+     - 5324.9
    * - 22
-     - 5167.0
-     - 5213.7
+     - 5324.9
+     - 5373.6
    * - 23
-     - 5213.7
-     - 5260.5
+     - 5373.6
+     - 5422.1
    * - 24
-     - 5260.5
-     - 5307.2
+     - 5422.1
+     - 5470.7
    * - 25
-     - 5307.2
-     - 5353.9
+     - 5470.7
+     - 5519.2
    * - 26
-     - 5353.9
-     - 5400.5
+     - 5519.2
+     - 5567.7
    * - 27
-     - 5400.5
-     - 5447.1
+     - 5567.7
+     - 5616.1
    * - 28
-     - 5447.1
-     - 5493.6
+     - 5616.1
+     - 5664.5
    * - 29
-     - 5493.6
-     - 5540.2
+     - 5664.5
+     - 5712.9
    * - 30
-     - 5540.2
-     - 5586.7
+     - 5712.9
+     - 5761.3
    * - 31
-     - 5586.7
-     - 5633.1
+     - 5761.3
+     - 5809.6
    * - 32
-     - 5633.1
-     - 5679.5
+     - 5809.6
+     - 5857.9
    * - 33
-     - 5679.5
-     - 5725.9
+     - 5857.9
+     - 5906.1
    * - 34
-     - 5725.9
-     - 5772.3
+     - 5906.1
+     - 5954.3
    * - 35
-     - 5772.3
-     - 5818.6
+     - 5954.3
+     - 6002.5
    * - 36
-     - 5818.6
-     - 5864.9
+     - 6002.5
+     - 6050.7
    * - 37
-     - 5864.9
-     - 5911.2
+     - 6050.7
+     - 6098.8
    * - 38
-     - 5911.2
-     - 5957.4
+     - 6098.8
+     - 6146.9
    * - 39
-     - 5957.4
-     - 6003.6
+     - 6146.9
+     - 6195.0
    * - 40
-     - 6003.6
-     - 6049.8
+     - 6195.0
+     - 6243.0
    * - 41
-     - 6049.8
-     - 6095.9
+     - 6243.0
+     - 6291.0
    * - 42
-     - 6095.9
-     - 6142.0
+     - 6291.0
+     - 6339.0
    * - 43
-     - 6142.0
-     - 6188.1
+     - 6339.0
+     - 6387.0
    * - 44
-     - 6188.1
-     - 6234.1
+     - 6387.0
+     - 6434.9
    * - 45
-     - 6234.1
-     - 6280.1
+     - 6434.9
+     - 6482.8
    * - 46
-     - 6280.1
-     - 6326.1
+     - 6482.8
+     - 6530.7
    * - 47
-     - 6326.1
-     - 6372.1
+     - 6530.7
+     - 6578.5
    * - 48
-     - 6372.1
-     - 6418.0
+     - 6578.5
+     - 6626.3
    * - 49
-     - 6418.0
-     - 6463.9
+     - 6626.3
+     - 6674.1
    * - 50
-     - 6463.9
-     - 6509.8
+     - 6674.1
+     - 6721.9
    * - 51
-     - 6509.8
-     - 6555.6
+     - 6721.9
+     - 6769.6
    * - 52
-     - 6555.6
-     - 6601.4
+     - 6769.6
+     - 6817.3
    * - 53
-     - 6601.4
-     - 6647.2
+     - 6817.3
+     - 6865.0
    * - 54
-     - 6647.2
-     - 6693.0
+     - 6865.0
+     - 6912.6
    * - 55
-     - 6693.0
-     - 6738.7
+     - 6912.6
+     - 6960.3
    * - 56
-     - 6738.7
-     - 6784.4
+     - 6960.3
+     - 7007.9
    * - 57
-     - 6784.4
-     - 6830.1
+     - 7007.9
+     - 7055.5
    * - 58
-     - 6830.1
-     - 6875.7
+     - 7055.5
+     - 7103.0
    * - 59
-     - 6875.7
-     - 6921.4
+     - 7103.0
+     - 7150.5
    * - 60
-     - 6921.4
-     - 6966.9
+     - 7150.5
+     - 7198.0
    * - 61
-     - 6966.9
-     - 7012.5
+     - 7198.0
+     - 7245.5
    * - 62
-     - 7012.5
-     - 7058.1
+     - 7245.5
+     - 7293.0
    * - 63
-     - 7058.1
-     - 7103.6
+     - 7293.0
+     - 7340.4
 
 .. trim table ends
 
@@ -378,12 +378,13 @@ no figure, so its row fails. The following table maps RTEST to the code.
 The cell has no layout yet, so its rows are met on the schematic and are
 listed under ``spoolsizer:spec:bias_*`` in ``signoff/pending``. Each bench
 first calibrates the code at 27 C through RTEST and then runs at its own
-temperature. The following table gives the figures of ``signoff run`` in
-``.ci/run`` on a clean clone of commit 33e18be (2026-12-24). bias_gm is the gm
-of a replica core device (the core's M2, 288 / 1 um in 24 fingers, fed from a
-copy of the PMOS source on X on VBP) over its design value, bias_startup the
-output current 50 us after a 10 us VDD ramp with no operating point over its
-operating-point value, and bias_supply the cell's own supply current.
+temperature. The following table gives the figures of ``signoff run``
+(``make signoff`` on this machine on 2026-12-24, on the tree of the commit
+that holds this table). bias_gm is the gm of a replica core device (the
+core's M2, 408 / 1 um in 34 fingers, fed from a copy of the PMOS source on
+X on VBP) over its design value, bias_startup the output current 50 us
+after a 10 us VDD ramp with no operating point over its operating-point
+value, and bias_supply the cell's own supply current.
 
 .. list-table::
    :header-rows: 1
@@ -395,29 +396,29 @@ operating-point value, and bias_supply the cell's own supply current.
      - bias_supply at -40, 27, 125 C (uA)
    * - tt
      - 32
-     - 1.008, 1.000, 0.968
+     - 1.014, 1.006, 0.973
      - 1.000 at each
-     - 33.5, 39.1, 47.6
+     - 32.5, 38.0, 46.3
    * - ss_cold
      - 44
-     - 0.983, 0.983, 0.958
+     - 0.986, 0.986, 0.962
      - 1.000 at each
-     - 31.2, 36.8, 45.2
+     - 30.3, 35.7, 43.9
    * - ff_hot
-     - 19
-     - 1.076, 1.048, 0.998
+     - 20
+     - 1.064, 1.043, 0.998
      - 1.000 at each
-     - 37.1, 42.6, 51.2
+     - 35.6, 41.1, 49.6
    * - sf
      - 32
-     - 1.003, 0.996, 0.965
+     - 1.008, 1.001, 0.970
      - 1.000 at each
-     - 33.2, 38.9, 47.4
+     - 32.2, 37.7, 46.1
    * - fs
      - 32
-     - 1.014, 1.004, 0.971
+     - 1.019, 1.010, 0.976
      - 1.000 at each
-     - 33.7, 39.3, 47.8
+     - 32.7, 38.2, 46.5
 
 The rows are 0.90 to 1.10 for bias_gm, at least 0.9 for bias_startup and at
 most 60 uA for bias_supply. The supply bench also prints the start-up's own
@@ -436,7 +437,7 @@ Sign-off cannot see the TC of res_xhigh_po, so ``make bias-study`` runs the
 bias_gm bench with libs.tech/ngspice outside CI, with typical passives. That
 library picks its model bins by a device's whole width, so the study splits
 every transistor wider than 100 um into equal parallel instances. The
-following table gives its run of 2026-12-24.
+following table gives its run of 2026-12-24 on the bias of this commit.
 
 .. list-table::
    :header-rows: 1
@@ -446,21 +447,21 @@ following table gives its run of 2026-12-24.
      - bias_gm at -40, 27, 125 C
    * - tt
      - 1.8
-     - 0.962, 1.000, 1.012
+     - 0.966, 1.005, 1.016
    * - ss
      - 1.8
-     - 0.942, 0.981, 0.992
+     - 0.945, 0.985, 0.997
    * - ff
      - 1.8
-     - 0.982, 1.020, 1.031
+     - 0.987, 1.025, 1.036
    * - ss
      - 1.71
-     - 0.919 at -40 C
+     - 0.921 at -40 C
    * - fs
      - 1.71
-     - 0.932 at -40 C
+     - 0.935 at -40 C
 
-Every point is inside 0.90 to 1.10. The lowest, 0.919 at ss, -40 C and
+Every point is inside 0.90 to 1.10. The lowest, 0.921 at ss, -40 C and
 1.71 V, keeps 2 % of margin, so L there is about 18 % above nominal before
 the capacitor's spread.
 
@@ -479,11 +480,11 @@ from the same run.
      - sink (MNO copy)
    * - ss, -40 C, 1.71 V
      - 0.984
-     - 0.947
+     - 0.941
    * - fs, -40 C, 1.71 V
      - 0.984
-     - 0.947
+     - 0.940
 
-The source keeps 98 % of its current. The sink loses 5 %, so the block's
-sinks need a longer channel or a lower current density than MNO to stay
-saturated at 0.18 V, which is settled with the block itself.
+The source keeps 98 % of its current. The sink loses 6 %, and the block's
+Y sinks, which run near 0.14 to 0.25 V, are drawn 4 % wider than the
+mirror ratio for it (active_inductor datasheet, section 3).

@@ -53,10 +53,12 @@ the ideal core's network, and twice that from two cores back to back.
 corners' process, temperature and supply and typical passives. It fails
 when |Z| or the phase differs from ngspice by more than 15 % at any of the
 21 points, unless the miss is listed in ``signoff/pending`` under
-``brief:check:model_agreement``. The following table gives the largest
-differences of its run in ``.ci/run`` on a clean clone of commit 33e18be
-(2026-12-24), together with those of the reference's first-order form
-(section 4), which gate nothing.
+``brief:check:model_agreement``. The model's core is the committed sizing
+with bench bias and an ideal level shift, not the block with its diode
+shifters. The following table gives the largest differences of ``make
+model-check`` on the sizing for 9.5 uH (run on this machine on 2026-12-24,
+before the commit that holds that sizing), together with those of the
+reference's first-order form (section 4), which gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -69,24 +71,25 @@ differences of its run in ``.ci/run`` on a clean clone of commit 33e18be
    * - tt, 27 C, 1.8 V
      - -0.08 %
      - +0.01 %
-     - -3.96 %
-     - +7.73 %
+     - -4.47 %
+     - +13.32 %
    * - ss_cold, -40 C, 1.71 V
-     - -0.18 %
-     - -0.23 %
-     - -3.65 %
-     - +7.47 %
+     - -0.33 %
+     - -0.34 %
+     - -4.52 %
+     - +12.67 %
    * - ff_hot, 125 C, 1.89 V
-     - +0.16 %
-     - +0.57 %
-     - -4.80 %
-     - +8.35 %
+     - +0.55 %
+     - +0.83 %
+     - -4.42 %
+     - +14.61 %
 
-The model is within 0.57 % everywhere, and the first-order form within
-8.4 %, largest at 10 MHz, since it leaves out Rz. In the same run the
-model's elimination and its evaluation at the 21 points took 13.8 to 22.1 us per
-corner, against 1.59 to 3.50 ms for ngspice's ac of the same points (ngspice's
-own analysis time, model loading excluded), a ratio of 0.005 to 0.009.
+The model is within 0.83 % everywhere, and the first-order form within
+14.6 %, largest at 10 MHz, since it leaves out Rz. In the same run the
+model's elimination and its evaluation at the 21 points took 13.6 to 22.8 us
+per corner, against 1.83 to 2.87 ms for ngspice's ac of the same points
+(ngspice's own analysis time, model loading excluded), a ratio of 0.005 to
+0.011.
 
 3 Poles
 =======
@@ -94,46 +97,49 @@ own analysis time, model loading excluded), a ratio of 0.005 to 0.009.
 Any pole in the right half plane at a corner fails the check, unless it is
 listed under ``review:check:stability_poles``. With Rz shorted the poles
 are printed as a study that gates nothing, and so is the largest real part
-with V1 open for Rz at 0.5 to 8 times its drawn value. Rz is 1.66 kOhm, the
-value with which the block's port kick settles at every locked corner
-(active_inductor datasheet, section 3). The following table gives the
-complex pole pair with V1 open from the same run, with Rz in place and
-shorted, and the largest real part with Rz halved and doubled. With V1 held
-every pole is in the left half plane (the lowest at -0.19 to -0.24 MHz).
+with V1 open for Rz at 0.5 to 8 times its drawn value. Rz is about
+3 kOhm, the middle of the range of Rz over which the block's port kick
+settles at every corner tried (active_inductor datasheet, section 3). The
+following table gives the complex pole pair with V1 open from the same
+run, with Rz in place and shorted, and the largest real part with Rz halved
+and doubled. With V1 held every pole is in the left half plane (the lowest
+at -0.20 to -0.25 MHz).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - Rz = 1.66 kOhm (MHz)
+     - Rz of about 3 kOhm (MHz)
      - Rz shorted (MHz)
      - largest real part, Rz x0.5 (MHz)
      - largest real part, Rz x2 (MHz)
    * - tt
-     - -1.30 +- j41.45
-     - +6.32 +- j34.53
-     - +2.45
-     - -1.45
+     - +1.00 +- j47.36
+     - +6.76 +- j34.31
+     - +1.68
+     - +7.11
    * - ss_cold
-     - -1.85 +- j49.61
-     - +7.49 +- j39.70
-     - +2.54
-     - +1.21
+     - +2.98 +- j56.07
+     - +8.03 +- j39.46
+     - +1.90
+     - +10.09
    * - ff_hot
-     - -0.41 +- j32.41
-     - +4.95 +- j28.28
-     - +2.29
-     - -3.26
+     - -0.29 +- j36.47
+     - +5.28 +- j28.04
+     - +1.63
+     - +3.64
 
-With Rz in place every pole lies in the left half plane at all three
-corners, so the core with V1 driven by a current source and V2 held is
-stable. The pair is least damped at ff_hot, 0.41 MHz from the axis. With
-Rz shorted the pair lies near 28 to 40 MHz in the right half plane at every
-corner, which is finding R1. The window is narrow: half of Rz leaves the
-pair in the right half plane, and twice Rz already does so at ss_cold.
-Where the block's level shifters and its own bias move these poles is
-judged by the block's kick bench, and the block's own pole check is not
-written yet (``review:check:stability_poles``).
+This core, with an ideal level shift and V1 driven by a current source,
+has a pair in the right half plane near 47 MHz at tt and 56 MHz at
+ss_cold, 1.0 and 3.0 MHz from the axis, and no Rz from half to eight times
+the drawn value moves it into the left half plane at those corners. Both
+misses are listed under ``review:check:stability_poles``. The block itself
+is a different network: its diode shifter, bypassed by 5 pF, divides the
+swing of G2 to about 0.71 of X's, and its port kick bench settles at all
+15 points (ring ratio at most 0.014). The block's own pole check, which
+would judge that network, is not written yet. With Rz shorted the pair lies
+near 28 to 39 MHz in the right half plane at every corner, which is
+finding R1.
 
 4 First-order form of the reference
 ===================================

@@ -22,34 +22,54 @@ into X is 2 um long and gets the fewest 12 um fingers whose 2 ID / gm stays
 within 0.9 of 0.18 V at every corner. Its gds and Cgd count in gX and C_X.
 
 At every other corner and temperature the constant-gm bias holds gm2, so
-every branch current is scaled until gm2 equals its design value. The level
-shift is taken as a resistor drop at a current from the same reference, so
-it scales with that current and with the res_xhigh_po sheet of the corner
-as the combined library gives it. The capacitor follows its corner, and
-the phase is judged with C at its low corner at the band's lower edge and
-at its high corner at the upper edge, using R0 + sL in parallel with the
-port capacitance Cgs1 + Cgd3. The excess phase of the pole at Y and of the
-level shifter is not in this model.
+every branch current is scaled until gm2 equals its design value. With the
+block's sizing file given (``--block sizing/active_inductor.toml``, as
+``make sizing`` does), the level shift is the gate-source voltage of the
+block's diode-connected shifter nfet, read from the tables at its own
+current. That current is a fixed share of M1's, 2 W_shifter sink / W_Y sink,
+because both sinks hang on VBN and the Y sink carries M2's and M3's
+current. Without that file the level shift is searched and taken as a
+resistor drop at the constant-gm current, scaled with the res_xhigh_po
+sheet of the corner. The capacitor follows its corner, and the phase is
+judged with C at its low corner at the band's lower edge and at its high
+corner at the upper edge, using R0 + sL in parallel with the port
+capacitance Cgs1 + Cgd3. The excess phase of the pole at Y and of the level
+shifter is not in this model.
+
+In the block, the shifter's bypass capacitor Cb and the gate of M2 divide
+the swing of G2 in the band by a = Cb / (Cb + Cgg2), with Cb from the
+tables' MIM scaled by area. The solver therefore uses a gm2 for M2 and
+scales M2's gate charge on X by a. The sizing of section 3 has a = 0.712,
+which raises L by about 20 % over the undivided law.
 
 The search runs in three passes. Every pair of table lengths for M1 and
 for M2 and M3 is tried with 4 to 32 fingers in steps of 4 at a level shift
 of 0.45 V. The fingers next to the six best choices are then tried in
-steps of 2, and the six best of those at level shifts of 0.30 to 0.60 V.
-Each choice is judged by its least margin relative to its limit, leaving
-out the two margins that are met by construction (the solved inductance
-and the source's saturation), and the largest least margin wins.
+steps of 2, and, with no diode shifter, the six best of those at level
+shifts of 0.30 to 0.60 V. Each choice is judged by its least margin
+relative to its limit, leaving out the two margins that are met by
+construction (the solved inductance and the source's saturation), and the
+largest least margin wins.
 
 The tables miss part of C_X. The formula counts Cgd1 and Cgd2 with their
 overlaps and the gate of M2 to Y as Y follows X, but the drain junctions
-and the finer motion of Y are only in a simulation. After each solve the sized core is therefore
-simulated in ngspice at the design point with ideal bench bias (the branch
-currents into X and V1, the level shift as a voltage source, Y held
-through 1 H and V2 held at ac by 1 F). C_X is read back from Im(Z) / w at
-the band's lower edge and the op's gm values, the difference from the
-formula is added at every corner, and the target is solved again until the
-simulated core is within 0.2 % of L / 2. The result must put equation (2.1)
-with the op's gm values and the simulated C_X within 1 % of L / 2, or the
-command fails and writes nothing.
+and the finer motion of Y are only in a simulation. After each solve the
+sized core is therefore simulated in ngspice at the design point with ideal
+bench bias: the branch currents into X and V1, Y held through 100 MOhm and
+V2 held at ac by 1 F. With the block's file the bench also holds the
+block's loading: the diode shifter with its bypass capacitor, fed by an
+ideal sink, and the block's sources on X and V1 and sinks on G2 and Y
+switched off, which leaves their capacitance. Without it the level shift
+is an ideal voltage source. C_X is read back from Im(Z) / w at 5 MHz, the
+frequency of the specification's inductance row, and the op's gm values,
+the difference from the formula is added at every corner, and the target
+is solved again until the simulated core is within 0.2 % of L / 2. That
+difference belongs to a choice of devices, and two choices can each win
+under the other's figure. Once a choice comes back, the better of the
+choices in that cycle, each judged with its own figure, is kept and only
+its currents are solved again. The result must put equation (2.1) with the
+op's gm values and the simulated C_X within 1 % of L / 2, or the command
+fails and writes nothing.
 
 2 Margins
 =========
@@ -98,15 +118,19 @@ each temperature of the supply row.
        reference with its start-up and the VCM replica at 27 C, all scaled
        with the cores' current
 
-3 Sizes for 10 uH
-=================
+3 Sizes for 9.5 uH
+==================
 
-The committed ``sizing/inductor_core.toml`` was written by
-``spoolsizer size --inductance 10u --capacitance 2p --band 1meg,10meg``
-(``make sizing``, run on 2026-12-24 from the tables of ``make tables``).
-``.ci/run`` on a clean clone of commit 33e18be solved it again from fresh
-tables, and sign-off's rebuilt check found the file unchanged. The
-following table gives the sizes and the design point at tt, 27 C and 1.8 V.
+The committed ``sizing/inductor_core.toml`` was written by ``spoolsizer
+size --inductance 9.5u --capacitance 2p --band 1meg,10meg --block
+sizing/active_inductor.toml`` (``make sizing``, run on 2026-12-24 from the
+tables of ``make tables``). The target of 9.5 uH follows the Spread of L
+section of the architecture. The calibration took five passes: passes 2 and
+4 chose M1 240/4 um with M2 and M3 408/1 um, pass 3 chose M1 288/1 um with
+M2 and M3 312/2 um, and the first choice, which had the larger least margin
+with its own capacitance on X, was kept. A second run of the same command
+into another folder wrote the same file. The following table gives the
+sizes and the design point at tt, 27 C and 1.8 V.
 
 .. list-table::
    :header-rows: 1
@@ -119,38 +143,39 @@ following table gives the sizes and the design point at tt, 27 C and 1.8 V.
      - gm/ID (1/V)
      - Vds (V)
    * - M1
-     - 192 / 4
-     - 16
-     - 56.44
-     - 0.9525
-     - 16.88
-     - 0.464
+     - 240 / 4
+     - 20
+     - 65.44
+     - 1.1267
+     - 17.22
+     - 0.449
    * - M2
-     - 288 / 1
-     - 24
-     - 56.44
-     - 1.2313
-     - 21.82
-     - 0.567
+     - 408 / 1
+     - 34
+     - 65.44
+     - 1.4486
+     - 22.14
+     - 0.558
    * - M3
-     - 288 / 1
-     - 24
-     - 56.44
-     - 1.2217
-     - 21.65
-     - 1.192
+     - 408 / 1
+     - 34
+     - 65.44
+     - 1.4382
+     - 21.98
+     - 1.179
    * - PMOS source on X
-     - 576 / 2
-     - 48
-     - 56.44
+     - 636 / 2
+     - 53
+     - 65.44
      -
      -
-     - 0.466
+     - 0.483
 
-The level shift is 0.46 V and the capacitor is 31.475 um square. C_X is
-0.921 pF, of which 0.050 pF was found by the simulation beyond the tables'
-formula. The following table gives the margins that the same run printed,
-each at its worst corner.
+The level shift, the Vgs of the block's 96 / 1 um diode at its current, is
+0.445 V, and the capacitor is 31.475 um square. C_X is 1.215 pF, of which
+0.327 pF was found by the simulation beyond the tables' formula. The
+following table gives the margins that the same run printed, each at its
+worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -161,56 +186,57 @@ each at its worst corner.
      - margin
      - at
    * - inductance_low
-     - 9.04 uH
+     - 8.65 uH
      - 6.5 uH
-     - +39.1 %
+     - +33.1 %
      - ss with passives low, -40 C
    * - inductance_high
-     - 11.54 uH
+     - 10.66 uH
      - 13.5 uH
-     - +14.5 %
-     - ss_cold, 125 C
+     - +21.0 %
+     - ff with passives high, 125 C
    * - phase
-     - 48.84 degrees
+     - 64.12 degrees
      - 45 degrees
-     - +8.5 %
-     - ss_cold, 125 C
+     - +42.5 %
+     - sf, 125 C
    * - vds1
      - 0.331 V
      - 0.3 V
-     - +10.3 %
-     - ff_hot, -40 C
+     - +10.2 %
+     - sf, 125 C
    * - stack_room
-     - 0.196 V
+     - 0.202 V
      - 0.18 V
-     - +8.7 %
+     - +11.9 %
      - fs, -40 C, 1.71 V
    * - x_room
-     - 0.214 V
+     - 0.339 V
      - 0.18 V
-     - +19.0 %
-     - ss_cold, 125 C
+     - +88.1 %
+     - fs, -40 C, 1.71 V
    * - source_vdsat
      - 0.162 V
      - 0.18 V
-     - +10.3 %
+     - +10.2 %
      - ss_cold, 125 C
    * - supply_current
-     - 391.3 uA
+     - 438.0 uA
      - 500 uA
-     - +21.7 %
+     - +12.4 %
      - ss, 125 C
 
-The ngspice check of the same run gave gm1, gm2 and gm3 within 0.12 % of
-the tables and C_X of 0.871 pF from the ac against 0.821 pF from the
-formula, without the source's 0.049 pF. Equation (2.1) with the op's gm
-values and that C_X gave 4.992 uH per core, 0.16 % below 5 uH.
+The ngspice check of the same run gave gm1, gm2 and gm3 within 0.06 % of
+the tables and C_X of 1.217 pF from the ac against 0.835 pF from the
+formula and 0.054 pF of the source. Equation (2.1) with the op's gm
+values, the division and that C_X gave 4.748 uH per core, 0.04 % below
+4.75 uH.
 
-The block itself gives 12.60 uH at tt and 27 C on the schematic
-(active_inductor datasheet, section 3), because its X sources and level
-shifters add capacitance on X and divide the swing of G2, which this
-sizing does not count. The sizing must be repeated against the block, and
-until then its margins of L hold for the core alone.
+The block itself gives 10.12 uH at tt and 27 C on the schematic with the
+nominal code (the hand check of ``tests/block.rs``), 6.5 % above the 9.5 uH
+of the sizing's bench. The bench holds M at ac ground, which the block's
+floating M does not, and its bias is ideal. The block's own figures over
+the corners are in the active_inductor datasheet, section 3.
 
 4 Characterisation tables
 =========================

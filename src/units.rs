@@ -33,6 +33,10 @@ impl Nm {
     pub fn on_grid(self) -> bool {
         self.0 % GRID == 0
     }
+
+    pub fn um(self) -> f64 {
+        self.0 as f64 / 1000.0
+    }
 }
 
 impl fmt::Display for Nm {

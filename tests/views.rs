@@ -188,10 +188,10 @@ fn active_connections(bits: usize) -> BTreeMap<String, (String, Vec<String>)> {
         ("XA", "inductor_core", "P M XA GA YA VDD VSS"),
         ("XB", "inductor_core", "N M XB GB YB VDD VSS"),
         ("XBIAS", "constant_gm_bias", bias.as_str()),
-        ("XRSHA", "res_xhigh_po", "XA GA VSS"),
+        ("XMDSHA", "nfet_01v8", "XA XA GA GA"),
         ("XCSHA", "cap_mim_m3_1", "XA GA"),
         ("XMSHA", "nfet_01v8", "GA VBN VSS VSS"),
-        ("XRSHB", "res_xhigh_po", "XB GB VSS"),
+        ("XMDSHB", "nfet_01v8", "XB XB GB GB"),
         ("XCSHB", "cap_mim_m3_1", "XB GB"),
         ("XMSHB", "nfet_01v8", "GB VBN VSS VSS"),
         ("XMSXA", "pfet_01v8", "XA VBP VDD VDD"),
@@ -204,6 +204,7 @@ fn active_connections(bits: usize) -> BTreeMap<String, (String, Vec<String>)> {
         ("XMR1", "nfet_01v8", "VCM VCM R13 R13"),
         ("XMR3", "nfet_01v8", "R13 R13 YR YR"),
         ("XRYR", "res_xhigh_po", "YR VSS VSS"),
+        ("XCVCM", "cap_mim_m3_1", "VCM VSS"),
     ];
     rows.iter()
         .map(|(name, kind, nodes)| (name.to_string(), (kind.to_string(), nodes.split(' ').map(String::from).collect())))
@@ -488,7 +489,7 @@ fn a_diffusion_resistor_narrower_than_a_transistor_is_refused() {
 
 #[test]
 fn garbled_active_sizing_file_is_refused_at_its_line() {
-    active_refused("garbled", Some(11), "");
+    active_refused("garbled", Some(9), "");
 }
 
 #[test]
@@ -503,12 +504,12 @@ fn active_kit_nokit_is_refused() {
 
 #[test]
 fn misspelt_active_key_is_refused() {
-    active_refused("unknown_key", Some(25), "widht_um");
+    active_refused("unknown_key", Some(23), "widht_um");
 }
 
 #[test]
 fn off_grid_replica_resistor_is_refused() {
-    active_refused("off_grid", Some(28), "off the 5 nm grid");
+    active_refused("off_grid", Some(26), "off the 5 nm grid");
 }
 
 #[test]

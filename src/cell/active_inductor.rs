@@ -29,15 +29,29 @@ pub struct ActiveInductor {
     pub replica: Replica,
 }
 
-/// The level shifter from a core's X to its G2, one for each core.
+/// The level shifter from a core's X to its G2, one for each core: a
+/// diode-connected nfet with its p-well on its source, so that the shift
+/// is a gate-source voltage that follows M1's over process and temperature,
+/// bypassed by a MIM capacitor and fed by a sink on VBN.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Shifter {
-    /// RSHA and RSHB
-    pub resistor: PolyResistor,
+    /// MDSHA and MDSHB
+    pub diode: Nfet,
     /// CSHA and CSHB
     pub capacitor: MimCap,
     /// MSHA and MSHB
     pub sink: Nfet,
+}
+
+/// What the block puts on each core, which the sizing counts: the shifter
+/// and the PMOS source on X, the PMOS source on the port and the sink at Y,
+/// which also sets the shifter's share of the current.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct XLoading {
+    pub shifter: Shifter,
+    pub x_source: Pfet,
+    pub port_source: Pfet,
+    pub y_sink: Nfet,
 }
 
 /// The stack that sets VCM, a copy of a core's Y, M3 and M1.
@@ -51,6 +65,8 @@ pub struct Replica {
     pub m3: Nfet,
     /// RYR
     pub resistor: PolyResistor,
+    /// CVCM, from VCM to VSS, which shunts what VDD couples into VCM
+    pub capacitor: MimCap,
 }
 
 // ---------------------------------------------------------------------------
@@ -70,9 +86,7 @@ struct ActiveFile {
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct ShifterEntry {
-    resistor_model: Spanned<String>,
-    resistor_width_um: Spanned<Micrometres>,
-    resistor_length_um: Spanned<Micrometres>,
+    diode: FetEntry,
     capacitor_width_um: Spanned<Micrometres>,
     capacitor_length_um: Spanned<Micrometres>,
     sink: FetEntry,
@@ -100,6 +114,8 @@ struct ReplicaEntry {
     resistor_model: Spanned<String>,
     resistor_width_um: Spanned<Micrometres>,
     resistor_length_um: Spanned<Micrometres>,
+    capacitor_width_um: Spanned<Micrometres>,
+    capacitor_length_um: Spanned<Micrometres>,
 }
 
 impl ActiveInductor {
@@ -109,7 +125,21 @@ impl ActiveInductor {
         ActiveInductor::from_sizing(&SizingText::read(path)?, core, bias)
     }
 
+    /// Reads only what the block puts on a core's X, for the sizing.
+    pub fn x_loading_from_file(path: &Path) -> Result<XLoading, InputError> {
+        let file = SizingText::read(path)?;
+        let (shifter, x_source, port_source, y_sink, _) = ActiveInductor::own_devices(&file)?;
+        Ok(XLoading { shifter, x_source, port_source, y_sink })
+    }
+
     fn from_sizing(file: &SizingText, core: InductorCore, bias: ConstantGmBias) -> Result<ActiveInductor, InputError> {
+        let (shifter, x_source, port_source, y_sink, replica) = ActiveInductor::own_devices(file)?;
+        Ok(ActiveInductor { core, bias, shifter, x_source, port_source, y_sink, replica })
+    }
+
+    /// The block's own devices: shifter, X source, port source, Y sink and
+    /// VCM replica.
+    fn own_devices(file: &SizingText) -> Result<(Shifter, Pfet, Pfet, Nfet, Replica), InputError> {
         let entries: ActiveFile = file.parse()?;
         file.kit(&entries.kit)?;
 
@@ -118,13 +148,9 @@ impl ActiveInductor {
 
         // level shifter
         let entry = &entries.shifter;
-        let resistor = file.poly_resistor(&entry.resistor_model, &entry.resistor_width_um, &entry.resistor_length_um)?;
-        let capacitor =
-            MimCap { width: file.length(&entry.capacitor_width_um)?, length: file.length(&entry.capacitor_length_um)? };
-        capacitor.check().map_err(|error| {
-            file.refused(error, |size| plane_span(size, &entry.capacitor_width_um, &entry.capacitor_length_um))
-        })?;
-        let shifter = Shifter { resistor, capacitor, sink: nfet(&entry.sink)? };
+        let diode = nfet(&entry.diode)?;
+        let capacitor = mim(file, &entry.capacitor_width_um, &entry.capacitor_length_um)?;
+        let shifter = Shifter { diode, capacitor, sink: nfet(&entry.sink)? };
 
         // sources and sinks
         let x_source = pfet(&entries.sources.x)?;
@@ -138,9 +164,33 @@ impl ActiveInductor {
             m1: nfet(&entry.m1)?,
             m3: nfet(&entry.m3)?,
             resistor: file.poly_resistor(&entry.resistor_model, &entry.resistor_width_um, &entry.resistor_length_um)?,
+            capacitor: mim(file, &entry.capacitor_width_um, &entry.capacitor_length_um)?,
         };
 
-        Ok(ActiveInductor { core, bias, shifter, x_source, port_source, y_sink, replica })
+        Ok((shifter, x_source, port_source, y_sink, replica))
+    }
+}
+
+/// A MIM capacitor of the sizing file, checked against the kit.
+fn mim(file: &SizingText, width: &Spanned<Micrometres>, length: &Spanned<Micrometres>) -> Result<MimCap, InputError> {
+    let capacitor = MimCap { width: file.length(width)?, length: file.length(length)? };
+    capacitor.check().map_err(|error| file.refused(error, |size| plane_span(size, width, length)))?;
+    Ok(capacitor)
+}
+
+impl XLoading {
+    /// The shifter's current over M1's: the shifter's sink and the Y sink
+    /// hang on the same VBN, and the Y sink carries M2's and M3's current.
+    pub fn shifter_current_ratio(&self) -> Result<f64, String> {
+        let (sink, y) = (&self.shifter.sink, &self.y_sink);
+        if sink.length != y.length {
+            return Err(format!(
+                "the shifter's sink ({} um long) and the Y sink ({} um long) must be of one length to mirror alike",
+                sink.length.um(),
+                y.length.um()
+            ));
+        }
+        Ok(2.0 * sink.width.um() / y.width.um())
     }
 }
 
@@ -186,7 +236,7 @@ impl Cell for ActiveInductor {
         // level shifters from X to G2
         for (side, _) in sides {
             let (x, g2) = (format!("X{side}"), format!("G{side}"));
-            lines.push(self.shifter.resistor.spice(&format!("RSH{side}"), &x, &g2, "VSS"));
+            lines.push(self.shifter.diode.spice(&format!("MDSH{side}"), &x, &x, &g2, &g2));
             lines.push(self.shifter.capacitor.spice(&format!("CSH{side}"), &x, &g2));
             lines.push(self.shifter.sink.spice(&format!("MSH{side}"), &g2, "VBN", "VSS", "VSS"));
         }
@@ -208,6 +258,7 @@ impl Cell for ActiveInductor {
         lines.push(replica.m1.spice("MR1", "VCM", "VCM", "R13", "R13"));
         lines.push(replica.m3.spice("MR3", "R13", "R13", "YR", "YR"));
         lines.push(replica.resistor.spice("RYR", "YR", "VSS", "VSS"));
+        lines.push(replica.capacitor.spice("CVCM", "VCM", "VSS"));
 
         lines.push(format!(".ends {}", self.name()));
         lines.join("\n") + "\n"
@@ -250,21 +301,22 @@ mod tests {
         Some(text[..text.find(from).unwrap()].matches('\n').count() + 1)
     }
 
-    const SHIFTER_WIDTH: &str = "resistor_width_um   = 0.69\nresistor_length_um  = 14";
+    const REPLICA_WIDTH: &str = "resistor_width_um   = 0.69\nresistor_length_um  = 30";
     const CAPACITOR: &str = "capacitor_length_um = 50";
 
     #[test]
     fn the_committed_sizes_are_read() {
         let cell = sizing(&[]).unwrap();
-        assert_eq!(cell.shifter.resistor.model(), "sky130_fd_pr__res_xhigh_po_0p69");
+        assert_eq!(cell.replica.resistor.model(), "sky130_fd_pr__res_xhigh_po_0p69");
+        assert_eq!(cell.shifter.diode.length, Nm(1_000));
         assert_eq!(cell.x_source.finger_width(), Nm(12_000));
-        assert_eq!(cell.replica.resistor.length, Nm(11_000));
+        assert_eq!(cell.replica.resistor.length, Nm(30_000));
     }
 
     #[test]
     fn a_resistor_width_off_the_list_is_refused_at_its_line() {
-        let error = sizing(&[(SHIFTER_WIDTH, "resistor_width_um   = 0.7\nresistor_length_um  = 14")]).unwrap_err();
-        assert_eq!(error.line, line_of(SHIFTER_WIDTH));
+        let error = sizing(&[(REPLICA_WIDTH, "resistor_width_um   = 0.7\nresistor_length_um  = 30")]).unwrap_err();
+        assert_eq!(error.line, line_of(REPLICA_WIDTH));
         assert!(error.message.contains("not one of the kit's widths"), "{}", error.message);
     }
 

@@ -5,6 +5,7 @@
 use std::fmt::Write as _;
 use std::path::Path;
 
+use crate::cell::active_inductor::XLoading;
 use crate::cell::{Cell, InductorCore};
 
 /// DC bias of one core by ideal bench sources, in SI units.
@@ -35,6 +36,19 @@ pub const Y_HOLD_OHM: f64 = 100e6;
 /// holds Y carries no current. V2 is held at ac by 1 F, and a 1 A ac
 /// current enters V1, so v(v1) is the core's impedance with V2 held.
 pub fn netlist(core: &InductorCore, bias: &BenchBias, library: &Path, process: &str) -> String {
+    netlist_with(core, bias, library, process, None)
+}
+
+/// The same core with the block's own loading in place of the ideal level
+/// shift: the diode shifter with its bypass capacitor, fed by an ideal sink
+/// of `shifter_current`, and the block's sources on X and V1 and sinks on
+/// G2 and Y switched off, which leaves their capacitance. The source into
+/// X carries the shifter's current besides M1's.
+pub fn netlist_loaded(core: &InductorCore, bias: &BenchBias, library: &Path, process: &str, loading: &XLoading, shifter_current: f64) -> String {
+    netlist_with(core, bias, library, process, Some((loading, shifter_current)))
+}
+
+fn netlist_with(core: &InductorCore, bias: &BenchBias, library: &Path, process: &str, loading: Option<(&XLoading, f64)>) -> String {
     let mut deck = String::new();
     writeln!(deck, "* inductor_core with ideal bench bias").unwrap();
     writeln!(deck, ".lib {} {process}", library.display()).unwrap();
@@ -45,13 +59,26 @@ pub fn netlist(core: &InductorCore, bias: &BenchBias, library: &Path, process: &
     writeln!(deck, "Ry    yd  y  {Y_HOLD_OHM:e}").unwrap();
     writeln!(deck, "Isink y   0  {sink:.6e}").unwrap();
     writeln!(deck, "Cm    v2  0  1").unwrap();
-    writeln!(deck, "I1    vdd x  {:.6e}", bias.m1).unwrap();
+    let shifter_current = loading.map_or(0.0, |(_, current)| current);
+    writeln!(deck, "I1    vdd x  {:.6e}", bias.m1 + shifter_current).unwrap();
     writeln!(deck, "I3    vdd v1 {:.6e}", bias.m3).unwrap();
     if bias.m_current > 0.0 {
         writeln!(deck, "Im    vdd v2 {:.6e}", bias.m_current).unwrap();
     }
     writeln!(deck, "Iac   0   v1 dc 0 ac 1").unwrap();
-    writeln!(deck, "Vsh   x   g2 {:.6}", bias.level_shift).unwrap();
+    match loading {
+        None => writeln!(deck, "Vsh   x   g2 {:.6}", bias.level_shift).unwrap(),
+        Some((loading, current)) => {
+            let shifter = &loading.shifter;
+            deck.push_str(&(shifter.diode.spice("MDSH", "x", "x", "g2", "g2") + "\n"));
+            deck.push_str(&(shifter.capacitor.spice("CSH", "x", "g2") + "\n"));
+            writeln!(deck, "Ish   g2  0  {current:.6e}").unwrap();
+            deck.push_str(&(shifter.sink.spice("MSH", "g2", "0", "0", "0") + "\n"));
+            deck.push_str(&(loading.x_source.spice("MSX", "x", "vdd", "vdd", "vdd") + "\n"));
+            deck.push_str(&(loading.port_source.spice("MSP", "v1", "vdd", "vdd", "vdd") + "\n"));
+            deck.push_str(&(loading.y_sink.spice("MY", "y", "0", "0", "0") + "\n"));
+        }
+    }
     writeln!(deck, "Xcore v1 v2 x g2 y vdd 0 inductor_core").unwrap();
     deck
 }

@@ -5,6 +5,7 @@
 use std::fmt::Write as _;
 use std::path::Path;
 
+use crate::cell::active_inductor::XLoading;
 use crate::cell::InductorCore;
 use crate::characterize::{library_path, Library};
 use crate::model::bench::{self, BenchBias};
@@ -12,6 +13,9 @@ use crate::ngspice::{self, Run};
 use crate::sizing::{Sizing, INDUCTANCE_TOLERANCE};
 
 pub const OP_OUTPUT: &str = "op.txt";
+/// Where the ac reads the inductance: the frequency of the specification's
+/// inductance row, inside the band, above the bypassed shifter's corner.
+pub const INDUCTANCE_AT: f64 = 5e6;
 pub const AC_OUTPUT: &str = "ac.txt";
 
 /// Vectors the op writes, in order: gm of M1, M2 and M3, then the
@@ -50,22 +54,31 @@ pub fn bench_bias(sizing: &Sizing) -> BenchBias {
     }
 }
 
-/// The core with ideal bench bias at the solved point: the op's values,
-/// then Im(Z) / w at the band's lower edge.
-pub fn deck(core: &InductorCore, sizing: &Sizing, library: &Path) -> String {
+/// The core with ideal bench bias at the solved point, and with the block's
+/// loading on X where it is given: the op's values, then Im(Z) / w at
+/// INDUCTANCE_AT.
+pub fn deck(core: &InductorCore, sizing: &Sizing, library: &Path, loading: Option<&XLoading>) -> Result<String, String> {
     let design = &sizing.design;
-    let mut deck = bench::netlist(core, &bench_bias(sizing), library, &design.corner.process);
+    let bias = bench_bias(sizing);
+    let process = &design.corner.process;
+    let mut deck = match loading {
+        None => bench::netlist(core, &bias, library, process),
+        Some(loading) => {
+            let current = loading.shifter_current_ratio()? * sizing.currents.m1;
+            bench::netlist_loaded(core, &bias, library, process, loading, current)
+        }
+    };
     let vectors = vectors();
     writeln!(deck, ".save v(v1) {}", vectors.join(" ")).unwrap();
     deck.push_str(&bench::control_start(design.corner.temp_c));
     writeln!(deck, "op").unwrap();
     writeln!(deck, "wrdata {OP_OUTPUT} {}", vectors.join(" ")).unwrap();
-    writeln!(deck, "ac lin 1 {0:e} {0:e}", sizing.target.band.0).unwrap();
+    writeln!(deck, "ac lin 1 {0:e} {0:e}", INDUCTANCE_AT).unwrap();
     writeln!(deck, "let inductance = imag(v(v1)) / (2 * pi * real(frequency))").unwrap();
     writeln!(deck, "wrdata {AC_OUTPUT} inductance").unwrap();
     writeln!(deck, ".endc").unwrap();
     writeln!(deck, ".end").unwrap();
-    deck
+    Ok(deck)
 }
 
 /// What the op and the ac gave, beside what the tables gave.
@@ -76,8 +89,11 @@ pub struct OpCheck {
     /// op's own values, and as the ac inductance shows it.
     pub cx_formula: f64,
     pub cx_simulated: f64,
-    /// The PMOS source's capacitance on X, which is not in the bench.
+    /// The PMOS source's capacitance on X as the tables give it, and
+    /// whether the bench holds the block's source (then the simulated C_X
+    /// has it already).
     pub cx_source: f64,
+    pub source_in_bench: bool,
     /// Equation (2.1) with the op's gm values and the simulated C_X.
     pub inductance: f64,
     pub target: f64,
@@ -91,11 +107,20 @@ impl OpCheck {
     pub fn met(&self) -> bool {
         self.error().abs() <= INDUCTANCE_TOLERANCE
     }
+
+    /// Capacitance on X beyond what the tables' formula and source give,
+    /// which the solver adds at every corner.
+    pub fn beyond_tables(&self) -> f64 {
+        let source = if self.source_in_bench { self.cx_source } else { 0.0 };
+        self.cx_simulated - self.cx_formula - source
+    }
 }
 
-/// Judges the op's values and the ac inductance of the core without its
-/// PMOS source.
-pub fn judge(sizing: &Sizing, values: &[f64], ac_inductance: f64) -> Result<OpCheck, String> {
+/// Judges the op's values and the ac inductance of the core. With the
+/// block's loading in the bench, `bypass` is its shifter's bypass capacitor,
+/// which M2's gate divides as the solver models it, and the block's PMOS
+/// source is in the simulated C_X.
+pub fn judge(sizing: &Sizing, values: &[f64], ac_inductance: f64, bypass: Option<f64>) -> Result<OpCheck, String> {
     let [gm1, gm2, gm3, cgd1, cgdo1, cgd2, cgdo2, cgg2, cgso2, cgbo2] = values else {
         return Err(format!("the op gave {} values, and {} are read", values.len(), QUANTITIES.len()));
     };
@@ -109,27 +134,30 @@ pub fn judge(sizing: &Sizing, values: &[f64], ac_inductance: f64) -> Result<OpCh
     let cgd1 = cgd1.abs() + cgdo1;
     let cgd2 = cgd2.abs() + cgdo2;
     let cgg2 = cgg2.abs() + cgso2 + cgdo2 + cgbo2;
-    let law = (gm2 + gm3) / (gm1 * gm2 * gm3);
-    let cx_formula = cgd1 + cgd2 + (cgg2 - cgd2).max(0.0) * gm3 / (gm2 + gm3);
+    let source_in_bench = bypass.is_some();
+    let division = bypass.map_or(1.0, |cb| cb / (cb + cgg2));
+    let law = (division * gm2 + gm3) / (gm1 * division * gm2 * gm3);
+    let cx_formula = cgd1 + division * (cgd2 + (cgg2 - cgd2).max(0.0) * gm3 / (gm2 + gm3));
     let cx_simulated = ac_inductance / law - sizing.target.capacitance;
     let cx_source = sizing.design.bias.source.cgd;
-    let inductance = (sizing.target.capacitance + cx_simulated + cx_source) * law;
-    Ok(OpCheck { gm, cx_formula, cx_simulated, cx_source, inductance, target: sizing.target.core_inductance() })
+    let added = if source_in_bench { 0.0 } else { cx_source };
+    let inductance = (sizing.target.capacitance + cx_simulated + added) * law;
+    Ok(OpCheck { gm, cx_formula, cx_simulated, cx_source, source_in_bench, inductance, target: sizing.target.core_inductance() })
 }
 
 /// Simulates the op and the ac in their own folder and reads them back.
-pub fn run(core: &InductorCore, sizing: &Sizing, folder: &Path) -> Result<OpCheck, String> {
+pub fn run(core: &InductorCore, sizing: &Sizing, folder: &Path, loading: Option<(&XLoading, f64)>) -> Result<OpCheck, String> {
     let library = library_path(Library::Combined)?;
     let run = Run {
         name: "size_check".into(),
         folder: folder.to_path_buf(),
-        deck: deck(core, sizing, &library),
+        deck: deck(core, sizing, &library, loading.map(|(loading, _)| loading))?,
         outputs: vec![OP_OUTPUT.into(), AC_OUTPUT.into()],
     };
     ngspice::run_all(std::slice::from_ref(&run), 1)?;
 
     let (values, ac_inductance) = read(folder)?;
-    judge(sizing, &values, ac_inductance)
+    judge(sizing, &values, ac_inductance, loading.map(|(_, bypass)| bypass))
 }
 
 /// The op's values and the ac inductance, as the deck wrote them.
@@ -148,15 +176,16 @@ pub fn read(folder: &Path) -> Result<(Vec<f64>, f64), String> {
 }
 
 pub fn report(check: &OpCheck, sizing: &Sizing) -> String {
-    let small = &sizing.design.small;
+    let small = &sizing.design.bias;
     let mut text = String::new();
     writeln!(text, "ngspice op and ac of the sized core at {}", sizing.design.corner.label()).unwrap();
-    for (name, op, table) in [("gm1", check.gm[0], small.gm1), ("gm2", check.gm[1], small.gm2), ("gm3", check.gm[2], small.gm3)] {
+    for (name, op, table) in [("gm1", check.gm[0], small.m1.gm), ("gm2", check.gm[1], small.m2.gm), ("gm3", check.gm[2], small.m3.gm)] {
         writeln!(text, "  {name} = {:.4} mS (tables {:.4} mS, {:+.2} %)", op * 1e3, table * 1e3, 100.0 * (op / table - 1.0)).unwrap();
     }
     writeln!(
         text,
-        "  C_X without the source: {:.3} pF from the ac, {:.3} pF from the formula; source {:.3} pF",
+        "  C_X {} the block's source: {:.3} pF from the ac, {:.3} pF from the formula; source {:.3} pF",
+        if check.source_in_bench { "with" } else { "without" },
         check.cx_simulated * 1e12,
         check.cx_formula * 1e12,
         check.cx_source * 1e12

@@ -146,14 +146,22 @@ impl CoreBias {
     /// capacitance through the swing of Y, which follows X by
     /// gm2 / (gm2 + gm3) when V2 is held.
     pub fn small_signal(&self) -> SmallSignal {
+        self.small_signal_divided(1.0)
+    }
+
+    /// The same where G2 follows X by `division` only, as behind a level
+    /// shifter bypassed by a capacitor that M2's gate divides in the band:
+    /// M2 acts with division x gm2, and its gate's charge on X, and the swing
+    /// of Y that M2 drives, shrink by the same factor.
+    pub fn small_signal_divided(&self, division: f64) -> SmallSignal {
         let (gm2, gm3) = (self.m2.gm, self.m3.gm);
         let gate_to_y = (self.m2.cgg - self.m2.cgd).max(0.0);
         SmallSignal {
             gm1: self.m1.gm,
-            gm2,
+            gm2: division * gm2,
             gm3,
             gx: self.m1.gds + self.source.gds,
-            cx: self.m1.cgd + self.m2.cgd + gate_to_y * gm3 / (gm2 + gm3) + self.source.cgd,
+            cx: self.m1.cgd + division * (self.m2.cgd + gate_to_y * gm3 / (gm2 + gm3)) + self.source.cgd,
             cport: self.m1.cgs + self.m3.cgd,
         }
     }
@@ -196,6 +204,21 @@ mod tests {
         assert!((core.inductance(2e-12) / short - 2.0).abs() < 1e-12);
         let with_x = SmallSignal { cx: 0.5e-12, ..core };
         assert!((with_x.inductance(2e-12) / core.inductance(2e-12) - 1.25).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_divided_gate_swing_raises_the_inductance_by_the_law() {
+        // with no device capacitance, gm2 -> a gm2 in C (gm2 + gm3) / (gm1 gm2 gm3)
+        let point = |gm: f64| Point { id: 50e-6, gm, gds: 4e-6, cgg: 0.0, cgs: 0.0, cgd: 0.0 };
+        let bias = CoreBias {
+            vgs1: 0.6, vgs2: 0.6, vgs3: 0.6, vds1: 0.4, vds2: 0.6, vds3: 1.2, vy: 0.3, vx: 1.3, source_vsd: 0.5,
+            m1: point(1e-3), m2: point(1e-3), m3: point(1e-3),
+            source: Point { gm: 0.5e-3, gds: 1e-6, ..point(0.0) },
+        };
+        let whole = bias.small_signal().inductance(2e-12);
+        let divided = bias.small_signal_divided(0.5).inductance(2e-12);
+        // (0.5 + 1) / 0.5 against (1 + 1) / 1
+        assert!((divided / whole - 1.5).abs() < 1e-12, "{}", divided / whole);
     }
 
     #[test]

@@ -272,6 +272,43 @@ impl Sizing {
 // Solver
 // ---------------------------------------------------------------------------
 
+/// The block's level shifter as the sizing models it: a diode-connected
+/// nfet with its body on its source, of 12 um fingers, that carries a fixed
+/// share of M1's current. Its gate-source voltage is the level shift.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ShifterDiode {
+    pub length_um: f64,
+    pub fingers: u32,
+    pub finger_width_um: f64,
+    /// The shifter's current over M1's.
+    pub current_ratio: f64,
+    /// The bypass capacitor from X to G2, which M2's gate divides.
+    pub bypass: f64,
+}
+
+impl ShifterDiode {
+    /// The level shift at one corner's tables for M1's current.
+    pub fn shift(&self, devices: &Devices, m1_current: f64) -> Result<f64, String> {
+        let table = devices.nfet;
+        if (self.finger_width_um - table.finger_width_um).abs() > 1e-9 {
+            return Err(format!(
+                "the shifter's diode has {} um fingers, and {} holds {} um ones",
+                self.finger_width_um,
+                table.file_name(),
+                table.finger_width_um
+            ));
+        }
+        let length = table.length_index(self.length_um)?;
+        let per_finger = self.current_ratio * m1_current / self.fingers as f64;
+        // the drain sits on the gate, so Vds follows Vgs
+        let mut vgs = LEVEL_SHIFT_FIRST;
+        for _ in 0..6 {
+            vgs = table.vgs_for(length, vgs, per_finger, |p| p.id).map_err(|error| format!("the shifter's diode: {error}"))?;
+        }
+        Ok(vgs)
+    }
+}
+
 pub struct Solver<'a> {
     pub tables: &'a Tables,
     pub limits: &'a Limits,
@@ -283,6 +320,9 @@ pub struct Solver<'a> {
     /// Capacitance on X that an ac simulation of the sized core found
     /// beyond the tables' figure, added at every corner.
     pub x_capacitance_extra: f64,
+    /// The block's diode shifter. Without it the level shift is searched
+    /// and modelled as a resistor's drop at the constant-gm current.
+    pub shifter: Option<ShifterDiode>,
 }
 
 /// The root of a function that rises or falls with x > 0, found on a log
@@ -360,6 +400,7 @@ impl<'a> Solver<'a> {
             level_shifts: level_shifts(),
             crossings: crossings(),
             x_capacitance_extra: 0.0,
+            shifter: None,
         })
     }
 
@@ -388,7 +429,10 @@ impl<'a> Solver<'a> {
     }
 
     fn small_signal(&self, bias: &CoreBias) -> SmallSignal {
-        let mut small = bias.small_signal();
+        let mut small = match &self.shifter {
+            Some(diode) => bias.small_signal_divided(diode.bypass / (diode.bypass + bias.m2.cgg)),
+            None => bias.small_signal(),
+        };
         small.cx += self.x_capacitance_extra;
         small
     }
@@ -466,9 +510,11 @@ impl<'a> Solver<'a> {
         }
         let (refined, _) = self.rank(&near);
 
+        // a diode shifter sets the level shift itself, so there is none to search
+        let shifts = if self.shifter.is_some() { Vec::new() } else { self.level_shifts.clone() };
         let mut shifted = Vec::new();
         for sizing in refined.iter().take(KEPT) {
-            for shift in &self.level_shifts {
+            for shift in &shifts {
                 shifted.push((sizing.choice.m1, sizing.choice.m23, *shift));
             }
         }
@@ -476,6 +522,11 @@ impl<'a> Solver<'a> {
         let best = if last.is_empty() { refined.into_iter().chain(ranked).next() } else { Some(last.remove(0)) };
         let best = best.expect("the first pass judged at least one choice");
 
+        self.refuse_missed(best)
+    }
+
+    /// The sizing, or a refusal that names every margin it misses.
+    pub fn refuse_missed(&self, best: Sizing) -> Result<Sizing, Refusal> {
         let missed: Vec<String> = best
             .margins
             .iter()
@@ -556,15 +607,23 @@ impl<'a> Solver<'a> {
         // two are solved in turn until the fingers settle
         let source_length = SOURCE_LENGTH_UM;
         let mut choice = CoreChoice { m1, m23, source: FetChoice { length_um: source_length, fingers: SOURCE_FINGERS_MAX } };
+        // the level shift at a corner's tables for M1's current, where
+        // `resistor` is the resistor shifter's drop there
+        let shift_at = |devices: &Devices, m1_current: f64, resistor: f64| -> Result<f64, String> {
+            match &self.shifter {
+                Some(diode) => diode.shift(devices, m1_current),
+                None => Ok(resistor),
+            }
+        };
         let mut settled = false;
         let (mut currents, mut design_bias) = (currents_at(0.0), None);
         for _ in 0..8 {
             let inductance = |i: f64| -> Result<f64, String> {
-                let bias = choice.bias(&devices, design_corner.vdd, currents_at(i), level_shift)?;
+                let bias = choice.bias(&devices, design_corner.vdd, currents_at(i), shift_at(&devices, i, level_shift)?)?;
                 Ok(self.small_signal(&bias).inductance(capacitance))
             };
             currents = currents_at(solve_monotone(inductance, self.target.core_inductance(), 20e-6, "the inductance")?);
-            let bias = choice.bias(&devices, design_corner.vdd, currents, level_shift)?;
+            let bias = choice.bias(&devices, design_corner.vdd, currents, shift_at(&devices, currents.m1, level_shift)?)?;
             let fingers = source_fingers(&devices, source_length, bias.source_vsd, currents.m1, least)?;
             design_bias = Some(bias);
             if fingers == choice.source.fingers {
@@ -578,6 +637,7 @@ impl<'a> Solver<'a> {
         }
         let design_bias = design_bias.expect("solved at least once");
         let gm2 = design_bias.m2.gm;
+        let level_shift = shift_at(&devices, currents.m1, level_shift)?;
 
         // constant-gm bias holds gm2 at every process and temperature
         let mut scale: BTreeMap<(String, i32), f64> = BTreeMap::new();
@@ -587,7 +647,8 @@ impl<'a> Solver<'a> {
             }
             let devices = self.devices(process, temp_c)?;
             let gm = |k: f64| -> Result<f64, String> {
-                Ok(choice.bias(&devices, 1.8, currents.scaled(k), level_shift * k)?.m2.gm)
+                let shift = shift_at(&devices, currents.m1 * k, level_shift * k)?;
+                Ok(choice.bias(&devices, 1.8, currents.scaled(k), shift)?.m2.gm)
             };
             let k = solve_monotone(gm, gm2, 1.0, "gm2 under constant-gm bias")?;
             scale.insert((process.to_string(), temp_c), k);
@@ -598,7 +659,8 @@ impl<'a> Solver<'a> {
         let design = self.corner_result(&choice, &design_corner, currents, level_shift)?;
         for corner in self.limits.points().iter().chain(self.crossings.iter()) {
             let k = scale_at(&corner.process, corner.temp_c)?;
-            let shift = level_shift * k * self.shifter_ratio(corner.res, corner.temp_c)?;
+            let resistor = level_shift * k * self.shifter_ratio(corner.res, corner.temp_c)?;
+            let shift = shift_at(&self.devices(&corner.process, corner.temp_c)?, currents.m1 * k, resistor)?;
             corners.push(self.corner_result(&choice, corner, currents.scaled(k), shift)?);
         }
 

@@ -297,7 +297,7 @@ fn the_check_holds_the_law_within_one_percent() {
     let sizing = sized();
     for (ratio, met) in [(1.0101, false), (1.0099, true), (0.9899, false), (0.9901, true)] {
         let (values, ac) = op_values(&sizing, ratio);
-        let judged = check::judge(&sizing, &values, ac).unwrap();
+        let judged = check::judge(&sizing, &values, ac, None).unwrap();
         assert_eq!(judged.met(), met, "{ratio}");
         assert!((judged.inductance / judged.target - ratio).abs() < 1e-9);
     }
@@ -307,11 +307,11 @@ fn the_check_holds_the_law_within_one_percent() {
 fn a_short_or_impossible_op_fails() {
     let sizing = sized();
     let (values, ac) = op_values(&sizing, 1.0);
-    assert!(check::judge(&sizing, &values[..9], ac).is_err());
+    assert!(check::judge(&sizing, &values[..9], ac, None).is_err());
     let mut dead = values.clone();
     dead[1] = 0.0;
-    assert!(check::judge(&sizing, &dead, ac).is_err());
-    assert!(check::judge(&sizing, &values, -1e-6).is_err());
+    assert!(check::judge(&sizing, &dead, ac, None).is_err());
+    assert!(check::judge(&sizing, &values, -1e-6, None).is_err());
 }
 
 #[test]

@@ -8,14 +8,30 @@ use crate::characterize::table::{PassiveCorner, Tables};
 use crate::sizing::{Sizing, MIM, PASSIVE_LIBRARY};
 use crate::units::Nm;
 
-/// Rz of about 1.66 kOhm, the value with which the kick bench of the block
-/// with its resistor level shifters settles at every locked corner. It is
-/// not solved for yet, so a different target needs a new value.
-pub const SERIES_RESISTOR: (&str, f64, f64) = ("res_high_po", 1.41, 6.0);
+/// Rz of about 3 kOhm (11 um of res_high_po_1p41). The kick bench of the
+/// block with its diode level shifters settled at 9 to 16 um and rang on at
+/// 7 um (ff_hot) and at 18 um (tt and fs at -40 C), so this is the middle of
+/// that range on a log scale. It is not solved for, so a different target
+/// needs a new value.
+pub const SERIES_RESISTOR: (&str, f64, f64) = ("res_high_po", 1.41, 11.0);
 
 /// Side of a square MIM capacitor of the target value, from the value the
 /// characterisation measured on its own square, on the 5 nm grid.
 pub fn capacitor_side_um(tables: &Tables, capacitance: f64) -> Result<f64, String> {
+    let (side, value) = typical_mim(tables)?;
+    let side = side * (capacitance / value).sqrt();
+    Ok(Nm((side * 200.0).round() as i64 * 5).0 as f64 / 1000.0)
+}
+
+/// Capacitance of a MIM capacitor by area, from the tables' typical one at
+/// 27 C.
+pub fn mim_capacitance(tables: &Tables, width_um: f64, length_um: f64) -> Result<f64, String> {
+    let (side, value) = typical_mim(tables)?;
+    Ok(value * width_um * length_um / (side * side))
+}
+
+/// The side and the value of the tables' typical square MIM at 27 C.
+fn typical_mim(tables: &Tables) -> Result<(f64, f64), String> {
     let row = tables
         .passives
         .rows
@@ -25,8 +41,7 @@ pub fn capacitor_side_um(tables: &Tables, capacitance: f64) -> Result<f64, Strin
     if (row.width_um - row.length_um).abs() > 1e-9 {
         return Err(format!("the {MIM} of the passive table is not square"));
     }
-    let side = row.width_um * (capacitance / row.value).sqrt();
-    Ok(Nm((side * 200.0).round() as i64 * 5).0 as f64 / 1000.0)
+    Ok((row.width_um, row.value))
 }
 
 /// The sizing file that the core cell reads, with the solved point kept
@@ -64,9 +79,10 @@ pub fn sizing_file(sizing: &Sizing, capacitor_side_um: f64, x_capacitance_extra:
         ("m2_current_ua", format!("{:.3}", sizing.currents.m2 * 1e6)),
         ("m3_current_ua", format!("{:.3}", sizing.currents.m3 * 1e6)),
         ("level_shift_v", format!("{:.3}", sizing.level_shift)),
-        ("gm1_ms", format!("{:.4}", small.gm1 * 1e3)),
-        ("gm2_ms", format!("{:.4}", small.gm2 * 1e3)),
-        ("gm3_ms", format!("{:.4}", small.gm3 * 1e3)),
+        ("gm1_ms", format!("{:.4}", bias.m1.gm * 1e3)),
+        ("gm2_ms", format!("{:.4}", bias.m2.gm * 1e3)),
+        ("gm3_ms", format!("{:.4}", bias.m3.gm * 1e3)),
+        ("gm2_division", format!("{:.4}", small.gm2 / bias.m2.gm)),
         ("cx_pf", format!("{:.4}", small.cx * 1e12)),
         ("cx_beyond_tables_pf", format!("{:.4}", x_capacitance_extra * 1e12)),
         ("gx_us", format!("{:.4}", small.gx * 1e6)),
@@ -122,8 +138,8 @@ pub fn report(sizing: &Sizing) -> String {
         bias.source_vsd
     )
     .unwrap();
-    writeln!(text, "  level shift {:.3} V, C = {:.3} pF, C_X = {:.3} pF, port C = {:.3} pF, gX = {:.2} uS",
-        sizing.level_shift, sizing.target.capacitance * 1e12, small.cx * 1e12, small.cport * 1e12, small.gx * 1e6).unwrap();
+    writeln!(text, "  level shift {:.3} V, C = {:.3} pF, C_X = {:.3} pF, port C = {:.3} pF, gX = {:.2} uS, G2 follows X by {:.4}",
+        sizing.level_shift, sizing.target.capacitance * 1e12, small.cx * 1e12, small.cport * 1e12, small.gx * 1e6, small.gm2 / bias.m2.gm).unwrap();
     let l_full = sizing.core_inductance();
     let l_plain = sizing.target.capacitance * (small.gm2 + small.gm3) / (small.gm1 * small.gm2 * small.gm3);
     writeln!(text, "  (2.1) per core: {:.4} uH with C_X counted, {:.4} uH with C alone; block {:.4} uH",
