@@ -32,18 +32,19 @@ keeps it open is named.
        rows stability_port and stability_ladder, fault
        series_resistor_removed.
      - Rz is in ``inductor_core`` and LVS of ``signoff run`` holds the layout
-       to it. With the first Rz of 0.74 kOhm the pole check of ``make
-       model-check`` found a right-half-plane pair near 30 to 43 MHz in the
-       core with V1 driven by a current source, and the block's port kick
-       bench found M in a limit cycle at every point. With Rz of 1.66 kOhm
-       every predicted pole of the core lies in the left half plane at tt,
-       ss_cold and ff_hot (Impedance model datasheet, section 3), and the
-       row stability_port is met on the schematic, ring ratio at most
-       0.0056 (active_inductor datasheet, section 3). The fault
-       series_resistor_removed, which returns C1 to V2 directly, is caught
-       by that row. The ladder's kick row is not covered yet
-       (``spoolsizer:spec:stability_ladder*``), nor the block's own pole
-       check (``review:check:stability_poles``).
+       to it. With the diode shifters of the block, Rz of 1.66 kOhm left M
+       ringing on in the port kick bench at 6 of 15 points, and a sweep of
+       Rz settled it between 9 and 16 um of res_high_po_1p41, so Rz is 11 um
+       (about 2.8 kOhm, active_inductor datasheet, section 7). The row
+       stability_port is then met on the schematic, ring ratio at most
+       0.0127. The fault series_resistor_removed, which returns C1 to V2
+       directly, is caught by that row. The pole check of ``make
+       model-check`` runs the core with an ideal level shift, not the
+       block, and finds a right-half-plane pair near 47 and 56 MHz at tt and
+       ss_cold for every Rz tried (Impedance model datasheet, section 3),
+       listed under ``review:check:stability_poles``. The ladder's kick row
+       is not covered yet (``spoolsizer:spec:stability_ladder*``), nor the
+       block's own pole check.
    * - R2
      - A level shift of 0.15 V gives gds1 near 24 uS and a phase at 1 MHz of
        33 to 37 degrees at tt; reaching gX = 4 uS by length alone pulls the
@@ -53,28 +54,33 @@ keeps it open is named.
        near 2 um, gX budget against the low capacitor corner, gds taken at
        each device's own Vds.
      - The sizing solver reads gds at each device's own Vds from the
-       tables, holds Vds1 >= 0.3 V at every locked corner and crossing
-       (least 0.331 V, at ff_hot and -40 C), and judges the phase with C at
-       its low corner (least 48.8 degrees in its model). Its unit tests put
-       0.299 V and 0.301 V on either side of the limit. The solver chose
-       L1 = 4 um. The phase row of the block,
-       ``spoolsizer:spec:phase_1_10mhz*``, is open.
+       tables and holds Vds1 >= 0.3 V at every locked corner and crossing
+       (least 0.331 V, at sf and 125 C), with the level shift as the Vgs of
+       the block's diode shifter. Its unit tests put 0.299 V and 0.301 V on
+       either side of the limit. The block's phase row is met on the
+       schematic, least 70.7 degrees (active_inductor datasheet, section
+       4); it stays listed only because the block has no layout.
    * - R3
      - A beta multiplier without start-up passes every bench that starts from
        an operating point, yet a VDD ramp leaves it at 4.7 pA.
      - high
      - Locked row startup_current after a ramp with no operating point, the
        triangle bench from a ramp, fault startup_removed.
-     - Not covered yet (``spoolsizer:spec:startup_current*`` and
-       ``review:fault:startup_removed``).
+     - The fault startup_removed is caught by the row bias_startup, and the
+       block's startup_current row, run from a VDD ramp with no operating
+       point, is met on the schematic (least 242.8 uA against 50 uA). The
+       triangle bench is not built yet
+       (``spoolsizer:spec:triangle_inductance*``).
    * - R4
      - Halving C in the sizing input is re-solved away, and a trim that
        calibrates L pulls a halved cell capacitor back.
      - medium
      - The trim calibrates the bias current against the resistor, and the
        fault halves the MimCap area in the cell after the sizing.
-     - Not covered yet (``brief:fault:halved_capacitor`` and
-       ``brief:later:bias_trim``).
+     - The trim calibrates the bias against the replica resistor only. The
+       fault halved_capacitor halves C1's length in the core's generator
+       after the sizing, and the inductance row, met without it (8.65 to
+       11.73 uH), fails with it; sign-off reports it caught.
    * - R5
      - The triangle bench's 0.8 mV step is near the simulator's tolerance,
        and a zero-width PULSE triangle becomes a sawtooth in ngspice 45.
@@ -130,10 +136,10 @@ keeps it open is named.
      - The VCM replica is referenced to VSS, so a change of VDD falls on the
        PMOS sources' margin. The supply bench prints dVCM/dVDD.
      - The supply bench prints dVCM/dVDD at 1 MHz for the project's row
-       block_vcm_supply_gain. On the schematic the replica gives 0.088 to
-       0.216 against at most 0.05 (active_inductor datasheet, section 3),
-       so the miss is listed under ``spoolsizer:spec:block_*``, and the PSRR
-       row ``spoolsizer:spec:filter_psrr_1mhz*`` is not built yet.
+       block_vcm_supply_gain. The replica's source is 8 um long and a 40 um
+       square MIM shunts VCM to VSS, which gives 0.029 to 0.035 against at
+       most 0.05 on the schematic (active_inductor datasheet, section 4).
+       The PSRR row ``spoolsizer:spec:filter_psrr_1mhz*`` is not built yet.
    * - R11
      - A 10 uA source-follower level shifter makes the block oscillate from
        its operating point (0.44 V p-p on M at 25 MHz at tt) while every ac
@@ -142,11 +148,14 @@ keeps it open is named.
      - The shifter and Rz are designed together, as a resistor shifter
        bypassed by a MIM capacitor, with the port kick bench and the pole
        check on the result.
-     - The block uses a resistor shifter bypassed by 5 pF of MIM, and the
-       port kick bench, run from a VDD ramp with no operating point, settles
-       at every locked corner and temperature with Rz of 1.66 kOhm (ring
-       ratio at most 0.0056). The block is on the schematic only
-       (``spoolsizer:spec:stability_port*``), and its pole check is not
+     - The block's shifter is a diode-connected nfet, body on its source,
+       at about 1 uA and bypassed by 5 pF of MIM, so that the pole-zero
+       pair lies below the band, as with the resistor, while the shift
+       follows Vgs1 instead of growing with the constant-gm current. The
+       port kick bench, run from a VDD ramp with no operating point,
+       settles at every locked corner and temperature with Rz of about
+       3 kOhm (ring ratio at most 0.0127). The block is on the schematic
+       only (``spoolsizer:spec:stability_port*``), and its pole check is not
        written yet (``review:check:stability_poles``).
    * - R12
      - The cold headroom corner is fs, not ss: at -40 C and 1.71 V with gm
@@ -155,14 +164,13 @@ keeps it open is named.
      - fs at -40 C and 1.71 V joins the crossings, and sources and sinks
        stay saturated at a Vds of 0.18 V.
      - The sizing solver judges the stack at fs, -40 C and 1.71 V among
-       its crossings, where it is least (0.196 V to each side against
-       0.18 V), and sizes the PMOS source on X for 2 ID / gm within 0.9 of
-       0.18 V at every corner. ``make bias-study`` mirrors copies of the
-       bias's diodes at ss and fs, -40 C and 1.71 V: the source keeps 98 %
-       of its current from 0.5 to 0.18 V across it, the sink 95 %. The
-       block's own sources and sinks are not built yet
-       (``brief:cell:active_inductor`` and
-       ``brief:study:corner_crossings``).
+       its crossings (least 0.202 V to each side), and sizes the PMOS
+       source on X for 2 ID / gm within 0.9 of 0.18 V at every corner. In
+       the block, the port sources keep at least 0.25 V and the X sources
+       0.39 V, but the Y sinks keep less than 0.18 V at 8 of 15 points
+       (least 0.137 V at ff_hot and -40 C, 0.146 V at fs and -40 C), a
+       trade against the kick and VCM rows that the active_inductor
+       datasheet, section 5, records. The rows hold at those points.
    * - probe 1
      - At a fixed 45 uA the core's gm falls by 1.5 from -40 to 125 C, so L
        rises by 2.15 and misses 13.5 uH at every 125 C point.

@@ -112,8 +112,8 @@ the substrate is the body terminal of Rz.
 =======
 
 The sizes are read from ``sizing/inductor_core.toml``, which ``spoolsizer
-size`` writes for the block's target of 10 uH with C = 2 pF and a band of 1
-to 10 MHz. The solver, its margins and its check against ngspice are
+size`` writes for the block's target of 9.5 uH with C = 2 pF and a band of 1
+to 10 MHz, counting the block's loading on X. The solver, its margins and its check against ngspice are
 described in the sizing datasheet. No single device may be larger than the
 block's area limit of 30000 um2, and a size off the grid, below a rule or
 past that limit is refused with its file and line. The following table
@@ -127,29 +127,31 @@ lists the sizes.
      - L (um)
      - fingers
    * - M1
-     - 192
+     - 240
      - 4
-     - 16
+     - 20
    * - M2
-     - 288
+     - 408
      - 1
-     - 24
+     - 34
    * - M3
-     - 288
+     - 408
      - 1
-     - 24
+     - 34
    * - C1
      - 31.475
      - 31.475
      -
    * - RZ
      - 1.41
-     - 6
+     - 11
      -
 
-Rz is 1.66 kOhm, the value with which the port kick of ``active_inductor``
-with its resistor level shifters settles at every locked corner. The
-solver does not size Rz, so a different target needs a new value.
+Rz is about 2.8 kOhm (the table below gives 1659.7 ohm at 6 um and
+230.3 ohm/um), the middle of the lengths, 9 to 16 um, with which the port
+kick of ``active_inductor`` with its diode level shifters settled at the
+corners tried (active_inductor datasheet, section 7). The solver does not
+size Rz, so a different target needs a new value.
 
 The values of the two passives at tt and 27 C are given in the following
 table. Each was simulated with ``make passives`` (ngspice 45, combined
@@ -183,8 +185,8 @@ right of the deep n-well, and the trunks run to the pins at the top edge. C1
 lies right of the channel with X brought to its top plate in met4. Rz lies
 below C1 and joins C1's bottom plate in met3.
 
-The cell measures 120.445 by 48.635 um, 5857.8 um2. That area is the figure
+The cell measures 140.815 by 53.635 um, 7552.6 um2. That area is the figure
 ``inductor_core.area_um2`` of ``signoff run signoff/spoolsizer.toml`` in
-``.ci/run`` on a clean clone of commit 33e18be (2026-12-24), and that run
+``.ci/run`` on a clean clone of commit 7e439a8 (2026-12-24), and that run
 also passed Magic's full DRC, the KLayout deck with front-end, back-end and
 grid rules, and netgen LVS with ports and device sizes.

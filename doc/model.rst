@@ -109,7 +109,7 @@ at -0.20 to -0.25 MHz).
    :header-rows: 1
 
    * - corner
-     - Rz of about 3 kOhm (MHz)
+     - Rz of about 2.8 kOhm (MHz)
      - Rz shorted (MHz)
      - largest real part, Rz x0.5 (MHz)
      - largest real part, Rz x2 (MHz)

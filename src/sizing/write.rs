@@ -8,7 +8,7 @@ use crate::characterize::table::{PassiveCorner, Tables};
 use crate::sizing::{Sizing, MIM, PASSIVE_LIBRARY};
 use crate::units::Nm;
 
-/// Rz of about 3 kOhm (11 um of res_high_po_1p41). The kick bench of the
+/// Rz of about 2.8 kOhm (11 um of res_high_po_1p41). The kick bench of the
 /// block with its diode level shifters settled at 9 to 16 um and rang on at
 /// 7 um (ff_hot) and at 18 um (tt and fs at -40 C), so this is the middle of
 /// that range on a log scale. It is not solved for, so a different target

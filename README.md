@@ -11,7 +11,7 @@ The project runs on a Debian machine with ngspice, Magic, Netgen, KLayout, OpenR
 | `make views` | the main job: builds the tool and writes `cells/inductor_core.spice`, `lef/inductor_core.lef` and `gds/inductor_core.gds` from `sizing/inductor_core.toml`, `cells/constant_gm_bias.spice` from `sizing/constant_gm_bias.toml`, and `cells/active_inductor.spice` from those two and `sizing/active_inductor.toml` |
 | `make test` | the tests: `cargo test`, fresh tables, sizes, trim table and views under `build/`, the model check, then `signoff run signoff/spoolsizer.toml` whole, and the pending list |
 | `make tables` | sweeps the kit's transistors and passives in ngspice into `build/tables` (`spoolsizer characterize`) |
-| `make sizing` | sizes the core for 10 uH, 2 pF and 1 to 10 MHz from those tables and rewrites `sizing/inductor_core.toml` (`spoolsizer size`) |
+| `make sizing` | sizes the core for 9.5 uH, 2 pF and 1 to 10 MHz against the block's own loading from those tables and rewrites `sizing/inductor_core.toml` (`spoolsizer size`) |
 | `make trim` | writes the bias's trim table into `bench/trim_table.inc` and its datasheet (`spoolsizer trim`) |
 | `make bias-study` | runs the bias_gm bench with the resistor TC of libs.tech/ngspice, outside CI (`bench/bias_tc_study.sh`) |
 | `make model-check` | predicts the sized core's impedance and poles at tt, ss_cold and ff_hot and compares them with ngspice (`spoolsizer predict`) |
@@ -19,7 +19,7 @@ The project runs on a Debian machine with ngspice, Magic, Netgen, KLayout, OpenR
 
 `.ci/run` installs what CI uses and runs `make test` and then `make views`, both from a plain login shell with an empty HOME.
 
-`spoolsizer size --inductance 10u --capacitance 2p --band 1meg,10meg` picks the lengths, fingers, currents and level shift of the core from the tables, prints the chosen point and every margin at its worst corner, checks the result with an ngspice operating point and ac run of the core's netlist, and writes the sizing file only when every margin holds. A target it cannot meet is refused with the constraints that fail. The method and the figures of the committed sizing are in the Sizing datasheet. `spoolsizer characterize --help` lists the sweep's options, which also made the small tables in `tests/cases/tables`.
+`spoolsizer size --inductance 9.5u --capacitance 2p --band 1meg,10meg --block sizing/active_inductor.toml` picks the lengths, fingers, currents and level shift of the core from the tables, prints the chosen point and every margin at its worst corner, checks the result with an ngspice operating point and ac run of the core's netlist, and writes the sizing file only when every margin holds. A target it cannot meet is refused with the constraints that fail. The method and the figures of the committed sizing are in the Sizing datasheet. `spoolsizer characterize --help` lists the sweep's options, which also made the small tables in `tests/cases/tables`.
 
 `spoolsizer predict --corners tt,ss_cold,ff_hot` builds the core's small-signal network from an ngspice operating point, forms Z(s) = N(s) / D(s) by fraction-free elimination, prints the coefficients, the largest differences of |Z| and phase from ngspice's ac over 1 to 10 MHz against 15 %, and the poles with V1 open and held, and fails on a miss that the pending list does not hold (`--pending`). The model and its figures are in the Impedance model datasheet.
 
