@@ -121,13 +121,13 @@ keeps it open is named.
        take 50 to 60 minutes in series.
      - note
      - Measure the run time at the first landing and keep benches lean.
-     - Measured with ``time`` on a clean clone of commit 33e18be (the core
-       cell, the characterisation tables, the sizing, the model check, the
-       constant-gm bias and the symmetric block on the schematic with their
-       benches and two faults), with an empty HOME, on 2026-12-24:
-       ``CI=true bash .ci/run`` took 7 min 3 s, of which the 16 ngspice
-       runs of the tables took 38.2 s and the two faults of ``signoff run``
-       178 s. It will grow with the ladder's benches and the layout.
+     - Measured with ``time`` on a clean clone of commit 89e1933 (the core
+       cell, the characterisation tables, the sizing against the block, the
+       model check, the constant-gm bias and the symmetric block on the
+       schematic with their benches and three faults), with an empty HOME,
+       on 2026-12-24: ``CI=true bash .ci/run`` took 9 min 27 s, of which the
+       three faults of ``signoff run`` took 230 s. It will grow with the
+       ladder's benches and the layout.
    * - R10
      - A VCM placed for equal margin to both rails moves by half of any
        supply change, which leaves the ladder 6.1 dB of rejection at 1 MHz

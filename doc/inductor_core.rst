@@ -187,6 +187,6 @@ below C1 and joins C1's bottom plate in met3.
 
 The cell measures 140.815 by 53.635 um, 7552.6 um2. That area is the figure
 ``inductor_core.area_um2`` of ``signoff run signoff/spoolsizer.toml`` in
-``.ci/run`` on a clean clone of commit 7e439a8 (2026-12-24), and that run
+``.ci/run`` on a clean clone of commit 89e1933 (2026-12-24), and that run
 also passed Magic's full DRC, the KLayout deck with front-end, back-end and
 grid rules, and netgen LVS with ports and device sizes.
