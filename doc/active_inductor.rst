@@ -144,8 +144,8 @@ benches), calibrate the trim at 27 C through RTEST and then run at their
 own temperature. The start-up and kick benches start from a VDD ramp with
 no operating point, and the kick is 10 nA for 5 ns into P, 10 us after the
 ramp ends. The following table gives the figures of ``signoff run``
-(``make signoff`` on this machine on 2026-12-24, on the tree of the commit
-that holds this table) at -40, 27 and 125 C.
+(``make signoff`` on this machine on 2026-12-24; the clean-clone
+``.ci/run`` of commit 89e1933 gave the same values) at -40, 27 and 125 C.
 
 .. list-table::
    :header-rows: 1

@@ -379,8 +379,8 @@ The cell has no layout yet, so its rows are met on the schematic and are
 listed under ``spoolsizer:spec:bias_*`` in ``signoff/pending``. Each bench
 first calibrates the code at 27 C through RTEST and then runs at its own
 temperature. The following table gives the figures of ``signoff run``
-(``make signoff`` on this machine on 2026-12-24, on the tree of the commit
-that holds this table). bias_gm is the gm of a replica core device (the
+(``make signoff`` on this machine on 2026-12-24; the clean-clone
+``.ci/run`` of commit 89e1933 gave the same values). bias_gm is the gm of a replica core device (the
 core's M2, 408 / 1 um in 34 fingers, fed from a copy of the PMOS source on
 X on VBP) over its design value, bias_startup the output current 50 us
 after a 10 us VDD ramp with no operating point over its operating-point

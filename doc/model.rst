@@ -56,9 +56,10 @@ when |Z| or the phase differs from ngspice by more than 15 % at any of the
 ``brief:check:model_agreement``. The model's core is the committed sizing
 with bench bias and an ideal level shift, not the block with its diode
 shifters. The following table gives the largest differences of ``make
-model-check`` on the sizing for 9.5 uH (run on this machine on 2026-12-24,
-before the commit that holds that sizing), together with those of the
-reference's first-order form (section 4), which gate nothing.
+model-check`` on the sizing for 9.5 uH (run on this machine on 2026-12-24;
+the clean-clone ``.ci/run`` of commit c41de38 printed the same differences
+and poles), together with those of the reference's first-order form
+(section 4), which gate nothing.
 
 .. list-table::
    :header-rows: 1

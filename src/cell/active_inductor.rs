@@ -333,6 +333,17 @@ mod tests {
     }
 
     #[test]
+    fn the_shifter_takes_its_share_of_m1_through_the_sinks() {
+        let cell = sizing(&[]).unwrap();
+        let loading = XLoading { shifter: cell.shifter.clone(), x_source: cell.x_source, port_source: cell.port_source, y_sink: cell.y_sink };
+        let ratio = loading.shifter_current_ratio().unwrap();
+        assert!((ratio - 2.0 * 4.8 / 648.0).abs() < 1e-12, "{ratio}");
+        let mut longer = loading.clone();
+        longer.shifter.sink.length = Nm(4_000);
+        assert!(longer.shifter_current_ratio().unwrap_err().contains("must be of one length"));
+    }
+
+    #[test]
     fn ports_follow_the_bias_bits() {
         let mut cell = sizing(&[]).unwrap();
         cell.bias.trim.bits.truncate(2);

@@ -10,7 +10,7 @@ use crate::cell::InductorCore;
 use crate::characterize::{library_path, Library};
 use crate::model::bench::{self, BenchBias};
 use crate::ngspice::{self, Run};
-use crate::sizing::{Sizing, INDUCTANCE_TOLERANCE};
+use crate::sizing::{ShifterDiode, Sizing, INDUCTANCE_TOLERANCE};
 
 pub const OP_OUTPUT: &str = "op.txt";
 /// Where the ac reads the inductance: the frequency of the specification's
@@ -57,15 +57,14 @@ pub fn bench_bias(sizing: &Sizing) -> BenchBias {
 /// The core with ideal bench bias at the solved point, and with the block's
 /// loading on X where it is given: the op's values, then Im(Z) / w at
 /// INDUCTANCE_AT.
-pub fn deck(core: &InductorCore, sizing: &Sizing, library: &Path, loading: Option<&XLoading>) -> Result<String, String> {
+pub fn deck(core: &InductorCore, sizing: &Sizing, library: &Path, loading: Option<(&XLoading, &ShifterDiode)>) -> String {
     let design = &sizing.design;
     let bias = bench_bias(sizing);
     let process = &design.corner.process;
     let mut deck = match loading {
         None => bench::netlist(core, &bias, library, process),
-        Some(loading) => {
-            let current = loading.shifter_current_ratio()? * sizing.currents.m1;
-            bench::netlist_loaded(core, &bias, library, process, loading, current)
+        Some((loading, diode)) => {
+            bench::netlist_loaded(core, &bias, library, process, loading, diode.current_ratio * sizing.currents.m1)
         }
     };
     let vectors = vectors();
@@ -78,7 +77,7 @@ pub fn deck(core: &InductorCore, sizing: &Sizing, library: &Path, loading: Optio
     writeln!(deck, "wrdata {AC_OUTPUT} inductance").unwrap();
     writeln!(deck, ".endc").unwrap();
     writeln!(deck, ".end").unwrap();
-    Ok(deck)
+    deck
 }
 
 /// What the op and the ac gave, beside what the tables gave.
@@ -117,10 +116,10 @@ impl OpCheck {
 }
 
 /// Judges the op's values and the ac inductance of the core. With the
-/// block's loading in the bench, `bypass` is its shifter's bypass capacitor,
-/// which M2's gate divides as the solver models it, and the block's PMOS
-/// source is in the simulated C_X.
-pub fn judge(sizing: &Sizing, values: &[f64], ac_inductance: f64, bypass: Option<f64>) -> Result<OpCheck, String> {
+/// block's loading in the bench, `shifter` is the block's shifter, whose
+/// bypass capacitor M2's gate divides as the solver models it, and the
+/// block's PMOS source is in the simulated C_X.
+pub fn judge(sizing: &Sizing, values: &[f64], ac_inductance: f64, shifter: Option<&ShifterDiode>) -> Result<OpCheck, String> {
     let [gm1, gm2, gm3, cgd1, cgdo1, cgd2, cgdo2, cgg2, cgso2, cgbo2] = values else {
         return Err(format!("the op gave {} values, and {} are read", values.len(), QUANTITIES.len()));
     };
@@ -134,8 +133,8 @@ pub fn judge(sizing: &Sizing, values: &[f64], ac_inductance: f64, bypass: Option
     let cgd1 = cgd1.abs() + cgdo1;
     let cgd2 = cgd2.abs() + cgdo2;
     let cgg2 = cgg2.abs() + cgso2 + cgdo2 + cgbo2;
-    let source_in_bench = bypass.is_some();
-    let division = bypass.map_or(1.0, |cb| cb / (cb + cgg2));
+    let source_in_bench = shifter.is_some();
+    let division = shifter.map_or(1.0, |diode| diode.division(cgg2));
     let law = (division * gm2 + gm3) / (gm1 * division * gm2 * gm3);
     let cx_formula = cgd1 + division * (cgd2 + (cgg2 - cgd2).max(0.0) * gm3 / (gm2 + gm3));
     let cx_simulated = ac_inductance / law - sizing.target.capacitance;
@@ -146,18 +145,18 @@ pub fn judge(sizing: &Sizing, values: &[f64], ac_inductance: f64, bypass: Option
 }
 
 /// Simulates the op and the ac in their own folder and reads them back.
-pub fn run(core: &InductorCore, sizing: &Sizing, folder: &Path, loading: Option<(&XLoading, f64)>) -> Result<OpCheck, String> {
+pub fn run(core: &InductorCore, sizing: &Sizing, folder: &Path, loading: Option<(&XLoading, &ShifterDiode)>) -> Result<OpCheck, String> {
     let library = library_path(Library::Combined)?;
     let run = Run {
         name: "size_check".into(),
         folder: folder.to_path_buf(),
-        deck: deck(core, sizing, &library, loading.map(|(loading, _)| loading))?,
+        deck: deck(core, sizing, &library, loading),
         outputs: vec![OP_OUTPUT.into(), AC_OUTPUT.into()],
     };
     ngspice::run_all(std::slice::from_ref(&run), 1)?;
 
     let (values, ac_inductance) = read(folder)?;
-    judge(sizing, &values, ac_inductance, loading.map(|(_, bypass)| bypass))
+    judge(sizing, &values, ac_inductance, loading.map(|(_, diode)| diode))
 }
 
 /// The op's values and the ac inductance, as the deck wrote them.

@@ -165,7 +165,7 @@ pub fn size(arguments: &Arguments) -> Result<(), String> {
         let core = InductorCore::from_file(&staged).map_err(|error| format!("the solved sizes do not draw: {error}"))?;
         crate::cell::Drawn::layout(&core).map_err(|error| format!("the solved sizes do not draw: {error}"))?;
 
-        let op = check::run(&core, &sizing, &arguments.run.join(format!("pass{pass}")), loading.as_ref().zip(solver.shifter.map(|diode| diode.bypass)))?;
+        let op = check::run(&core, &sizing, &arguments.run.join(format!("pass{pass}")), loading.as_ref().zip(solver.shifter.as_ref()))?;
         eprintln!(
             "pass {pass}: C_X beyond the tables {:.4} pF, M1 {}/{} um in {} fingers, M2 and M3 {}/{} um in {}, {:.2} uA: simulated core {:+.2} % from the target",
             solver.x_capacitance_extra * 1e12,

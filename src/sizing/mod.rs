@@ -287,6 +287,12 @@ pub struct ShifterDiode {
 }
 
 impl ShifterDiode {
+    /// How far G2 follows X in the band, where the bypass capacitor and M2's
+    /// gate capacitance `cgg2` divide its swing.
+    pub fn division(&self, cgg2: f64) -> f64 {
+        self.bypass / (self.bypass + cgg2)
+    }
+
     /// The level shift at one corner's tables for M1's current.
     pub fn shift(&self, devices: &Devices, m1_current: f64) -> Result<f64, String> {
         let table = devices.nfet;
@@ -430,7 +436,7 @@ impl<'a> Solver<'a> {
 
     fn small_signal(&self, bias: &CoreBias) -> SmallSignal {
         let mut small = match &self.shifter {
-            Some(diode) => bias.small_signal_divided(diode.bypass / (diode.bypass + bias.m2.cgg)),
+            Some(diode) => bias.small_signal_divided(diode.division(bias.m2.cgg)),
             None => bias.small_signal(),
         };
         small.cx += self.x_capacitance_extra;

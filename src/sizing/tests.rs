@@ -337,3 +337,47 @@ fn garbled_or_missing_outputs_fail() {
     std::fs::write(folder.join(check::OP_OUTPUT), op.replace("-5e-14", "")).unwrap();
     assert!(check::read(&folder).is_err());
 }
+
+// ---------------------------------------------------------------------------
+// Diode shifter
+// ---------------------------------------------------------------------------
+
+fn diode() -> ShifterDiode {
+    ShifterDiode { length_um: 1.0, fingers: 8, finger_width_um: 12.0, current_ratio: 0.016, bypass: 5e-12 }
+}
+
+#[test]
+fn the_diode_shift_rises_with_its_current() {
+    let nfet = device("nfet_01v8", "tt", 27);
+    let devices = Devices { nfet: &nfet, pfet: &nfet };
+    let (low, high) = (diode().shift(&devices, 50e-6).unwrap(), diode().shift(&devices, 80e-6).unwrap());
+    assert!(low > 0.2 && high > low, "{low} then {high}");
+    // a diode's Vds is its Vgs, so the table gives that current there
+    let length = nfet.length_index(1.0).unwrap();
+    let id = nfet.point(length, low, low).unwrap().id * 8.0;
+    assert!((id / (0.016 * 50e-6) - 1.0).abs() < 0.01, "{id}");
+}
+
+#[test]
+fn a_diode_of_other_fingers_than_the_tables_is_refused() {
+    let nfet = device("nfet_01v8", "tt", 27);
+    let devices = Devices { nfet: &nfet, pfet: &nfet };
+    let error = ShifterDiode { finger_width_um: 10.0, ..diode() }.shift(&devices, 50e-6).unwrap_err();
+    assert!(error.contains("10 um fingers"), "{error}");
+}
+
+#[test]
+fn the_check_divides_gm2_as_the_solver_does() {
+    let sizing = sized();
+    let (values, ac) = op_values(&sizing, 1.0);
+    let whole = check::judge(&sizing, &values, ac, None).unwrap();
+    // a bypass far larger than M2's gate leaves the law whole, and the
+    // source then counts as simulated
+    let wide = check::judge(&sizing, &values, ac, Some(&ShifterDiode { bypass: 1.0, ..diode() })).unwrap();
+    assert!((wide.cx_simulated - whole.cx_simulated).abs() < 1e-16);
+    assert!(wide.source_in_bench && !whole.source_in_bench);
+    // with Cb equal to Cgg2 (0.4 pF + 0.1 pF of overlaps), gm2 counts half
+    let half = check::judge(&sizing, &values, ac, Some(&ShifterDiode { bypass: 5e-13, ..diode() })).unwrap();
+    assert!((diode().division(5e-12) - 0.5).abs() < 1e-12);
+    assert!(half.cx_simulated < whole.cx_simulated, "{} against {}", half.cx_simulated, whole.cx_simulated);
+}
