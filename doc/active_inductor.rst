@@ -33,8 +33,13 @@ VCM to VSS shunts what the source's drain and gate couple from VDD. VCM is
 a DC reference that the neighbour buffers before it returns its
 terminations there. A MIM capacitor of about 1.2 pF across the ports damps
 the resonance of the inductance with the port capacitance above the band
-(section 7). It is drawn as two halves with opposite plates, so that each
-port carries one bottom plate.
+when the ports are terminated as below (section 7). It is drawn as two
+halves with opposite plates, so that each port carries one bottom plate.
+
+The block is stable only when its ports see a low impedance above the band:
+each port returned through R_T to the buffered VCM, as in the ladder, or one
+port at ac ground. With both ports at high impedance, as from a floating
+current source with no load across the ports, it oscillates.
 
 2 Ports
 =======
@@ -50,7 +55,8 @@ subcircuit.
      - description
    * - P, N
      - inout
-     - inductor terminals
+     - inductor terminals, stable only with a low impedance above the band
+       on each port or with one port at ac ground (section 1)
    * - VCM
      - output
      - DC common-mode reference for the neighbour, high impedance
@@ -1692,9 +1698,10 @@ block lands at 10.99 uH at tt and 27 C, where the sizing's closing check
 with the layout's load gave 11.0007 uH, and at 9.44 to 12.65 uH over the
 corners, 6.3 % below 13.5 uH at worst (ss_cold, 125 C). ``spoolsizer
 triangle-check`` on the same run holds the triangle's inductance within
-2.41 % of the ac bench's at 1 MHz at every corner (worst at ff_hot). The
-port kick's worst ratio is 4.5e-4, at ss_cold and 27 C, and the early
-peak on M is 1184 to 1319 uV. With the bench that started from a VDD ramp the
+2.41 % of the ac bench's at 1 MHz at every corner (worst at ff_hot). With
+the ports held as in section 4, N at ac ground through 1 nF, the port
+kick's worst ratio is 4.5e-4, at ss_cold and 27 C, and the early peak on M
+is 1184 to 1319 uV. With the bench that started from a VDD ramp the
 kick ratio was 0.040 at ss_cold and -40 C in local-ff19ffa, where the late
 window still read the block's settling from power-up.
 block_vcm_supply_gain is 0.0257 to 0.0366, worst at ss_passives_low and
