@@ -22,15 +22,19 @@ rises with temperature, so the two parts are about equal, which leaves gm
 within a few percent over temperature in either library (sections 5 and
 6).
 
-The output branch is binary-weighted. Its base of 80 unit pfets is always
-on, and TRIM0 to TRIM5 add 1 to 32 units each through nfet switches. The
-trimmed current sets the diode MNO, whose gate is VBN for the block's sinks,
-and through MNM the diode MPO, whose gate is VBP for its sources. A start-up
-pull-up MS1 holds the gate of MS3 high while the loop is off, so MS3 pulls
-the mirror's gate down. Once the loop runs, MS2 pulls that gate low and the
-start-up draws only MS1's current, 0.39 to 0.84 uA over the locked corners
-and temperatures (section 5). A replica of the composite resistor, of
-the same devices and sizes, lies between RTEST and VSS.
+The output branch has a base pfet of 80 unit widths, which is always on,
+and TRIM0 to TRIM5 add pfets of 1 to 32 unit widths through nfet switches.
+The devices of TRIM0 to TRIM2 are single narrow fingers of 1, 2 and 4 um,
+which carry more current per width than the 8 um fingers of TRIM3 to TRIM5,
+so the weights are not binary and the current falls at the carries of the
+code. The trimmed current sets the diode MNO, whose gate is VBN for the
+block's sinks, and through MNM the diode MPO, whose gate is VBP for its
+sources. A start-up pull-up MS1 holds the gate of MS3 high while the loop
+is off, so MS3 pulls the mirror's gate down. Once the loop runs, MS2 pulls
+that gate low and the start-up draws only MS1's current, 0.39 to 0.84 uA
+over the locked corners and temperatures (section 5). A replica of the
+composite resistor, of the same devices and sizes, lies between RTEST and
+VSS.
 
 2 Ports
 =======
@@ -162,17 +166,21 @@ The code is set from what a tester can measure: the replica's resistance at
 RTEST with 10 uA forced at 27 C, looked up in a fixed table, and then held
 over temperature. ``spoolsizer trim`` writes the table into the following
 section and into ``bench/trim_table.inc``, which every bench of the bias
-includes. The table follows from the constant-gm law: gm of MN1 goes as
-1 / R, and the core device follows its current as gm ~ I^0.928 at its design
-density (tt, 27 C tables), so the code that restores gm for a resistance R
-is 112 (R / 5833.7 ohm)^(1 / 0.928) - 80, rounded. The trimmed current
-spans 0.714 to 1.277 of its nominal value in steps of at most 1.25 %, which
-moves L by at most 2.3 %, and RTEST spans 4244.3 to 7342.4 ohm, 0.728 to
-1.259 of nominal, which covers the res_xhigh_po sheet at +-15 %. These
-figures are from ``spoolsizer trim`` on commit 0213d57 (2026-12-24), whose
-table equals the committed one. A resistance outside the table is refused,
-and a bench then prints no figure, so its row fails. The following table
-maps RTEST to the code.
+includes. The table follows from the ideal constant-gm law, which counts
+every unit width of the branch alike, where the drawn branch does not
+(section 1). gm of MN1 goes as 1 / R, and the core device follows its
+current as gm ~ I^0.928 at its design density (tt, 27 C tables), so the
+code that restores gm for a resistance R is
+112 (R / 5833.7 ohm)^(1 / 0.928) - 80, rounded. By this law the trimmed
+current spans 0.714 to 1.277 of its nominal value, and RTEST spans 4244.3
+to 7342.4 ohm, 0.728 to 1.259 of nominal, which covers the res_xhigh_po
+sheet at +-15 %. These figures
+are from ``spoolsizer trim`` on commit 0213d57 (2026-12-24), whose table
+equals the committed one. The drawn branch has not been simulated code by
+code, so no step of its current is given. The sign-off rows run the drawn
+branch at the codes of the table (sections 5 and 6). A resistance outside
+the table is refused, and a bench then prints no figure, so its row fails.
+The following table maps RTEST to the code.
 
 .. trim table begins, written by spoolsizer trim
 

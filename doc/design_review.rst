@@ -294,8 +294,9 @@ After the bias and the block were built on the schematic, a review probed
 their benches at points that no locked corner covers (Design review,
 section 4). The following table gives its findings R13 to R16 in the same
 form, with three trials of the sizing command as a new user would run it,
-finding R17 on the floorplan's area, which the block's layout answers, and
-the findings L1 to L3 that the drawn block's extraction brought.
+finding R17 on the floorplan's area, which the block's layout answers, the
+findings L1 to L3 that the drawn block's extraction brought, and finding D1
+on the datasheets.
 
 .. list-table::
    :header-rows: 1
@@ -477,3 +478,10 @@ the findings L1 to L3 that the drawn block's extraction brought.
        local-419c0c6, against 0.0553 to 0.0666 in local-219b2d6
        (active_inductor datasheet, section 12), and the row has left
        ``signoff/pending``.
+   * - D1
+     - The datasheets named no port termination for stability, and called
+       the trim binary-weighted with steps from the ideal law.
+     - low
+     - The datasheets name the termination and withdraw the weights and
+       steps.
+     - Documents only, no run.

@@ -4,11 +4,11 @@
 
 use std::fmt::Write as _;
 
-/// The trimmed output current is (base + code) unit currents. The constant-gm
-/// loop makes gm of its reference device proportional to 1 / R, and a
-/// device at the reference's current density follows its current as
-/// gm ~ I^beta, so the code that restores gm for a resistance R is
-/// (base + nominal) (R / R_nominal)^(1 / beta) - base.
+/// The law takes the trimmed output current as (base + code) unit currents.
+/// The constant-gm loop makes gm of its reference device proportional to
+/// 1 / R, and a device at the reference's current density follows its
+/// current as gm ~ I^beta, so the code that restores gm for a resistance R
+/// is (base + nominal) (R / R_nominal)^(1 / beta) - base.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct TrimLaw {
     pub base_units: u32,
@@ -64,8 +64,8 @@ impl TrimLaw {
         Ok(edges.windows(2).position(|pair| r >= pair[0] && r < pair[1]).expect("inside the table") as u32)
     }
 
-    /// The relative change of the trimmed current from one code to the next,
-    /// largest at code 0.
+    /// The law's relative change of the trimmed current from one code to the
+    /// next, largest at code 0.
     pub fn largest_step(&self) -> f64 {
         1.0 / self.base_units as f64
     }

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// constant_gm_bias.rs    beta-multiplier bias with a binary trim
+// constant_gm_bias.rs    beta-multiplier bias with a binary-coded trim
 // ---------------------------------------------------------------------------
 
 use std::ops::Range;
@@ -40,7 +40,7 @@ pub struct ConstantGmBias {
     pub source_diode: Pfet,
 }
 
-/// The trimmed output branch: an always-on base and binary-weighted bits.
+/// The trimmed output branch: an always-on base and bits of binary widths.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Trim {
     /// MPT
