@@ -174,13 +174,13 @@ code that restores gm for a resistance R is
 112 (R / 5833.7 ohm)^(1 / 0.928) - 80, rounded. By this law the trimmed
 current spans 0.714 to 1.277 of its nominal value, and RTEST spans 4244.3
 to 7342.4 ohm, 0.728 to 1.259 of nominal, which covers the res_xhigh_po
-sheet at +-15 %. These figures
-are from ``spoolsizer trim`` on commit 0213d57 (2026-12-24), whose table
-equals the committed one. The drawn branch has not been simulated code by
-code, so no step of its current is given. The sign-off rows run the drawn
-branch at the codes of the table (sections 5 and 6). A resistance outside
-the table is refused, and a bench then prints no figure, so its row fails.
-The following table maps RTEST to the code.
+sheet at +-15 %. These figures are from ``spoolsizer trim`` on commit
+0213d57 (2026-12-24), whose table equals the committed one. The drawn
+branch has not been simulated code by code, so no step of its current is
+given. The sign-off rows run the drawn branch at the codes of the table
+(sections 5 and 6). A resistance outside the table is refused, and a bench
+then prints no figure, so its row fails. The following table maps RTEST to
+the code.
 
 .. trim table begins, written by spoolsizer trim
 
